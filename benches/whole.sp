@@ -1,0 +1,17 @@
+* watrim whole circuit: supply ramp, EN at its end, 1 MHz clock, calibration through the controller
+.param tramp=10u clkon=1 tread={tramp+199u}
+.include chip_fixture.spice
+.include outputs.meas
+
+.tran 100n {tramp+200u} uic
+
+.control
+set num_threads=1
+save i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc4) i(vsnk1) i(vsnk2) v(en) v(ready) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata settle.dat v(en) i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc4) i(vsnk1) i(vsnk2)
+quit
+.endc
+.end
