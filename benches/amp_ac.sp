@@ -45,7 +45,6 @@ let amp_vout_v = v(out)
 let amp_vloadb_v = v(loadb)
 let amp_idd_ua = -1e6*i(vdda)
 print amp_vout_v amp_vloadb_v amp_idd_ua
-print v(vg) v(vgs) v(inp) v(inm) v(xamp.cs) v(loada) v(vpt)
 ac dec 40 100 1g
 let loop = -v(fb)/v(inp)
 let loopdb = db(loop)
@@ -54,7 +53,6 @@ meas ac amp_dc_gain_db find loopdb at=100
 meas ac amp_ugf_hz when loopdb=0
 meas ac amp_phase_deg find loopph when loopdb=0
 let amp_pm_deg = 180 + amp_phase_deg
-meas ac amp_f180_hz when loopph=-180
 print amp_dc_gain_db amp_ugf_hz amp_pm_deg
 set ugf = $&amp_ugf_hz
 let cload = @cvg[capacitance]

@@ -1,5 +1,5 @@
 * watrim error amplifier as comparator: trip point against the loop, and decisions after eq
-.param delta=0.1m code=32
+.param delta=0.2m code=32
 
 * SUPPLIES
 vddc vddc 0 {vdd}
@@ -88,6 +88,7 @@ let half = v(vdda)/2
 set half = $&half
 
 * DECISIONS
+* The read inverter is taken to switch at VDD/2.
 alter vforce dc = 0
 alter vservo dc = 0
 alter vtrip dc = $&trip

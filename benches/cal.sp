@@ -1,6 +1,7 @@
 * watrim calibration: fast ramp, EN, SAR search through the controller, loop settled
 .param tramp=10u clkon=1 tread=99u
 .include chip_fixture.spice
+.include ramp_loads.spice
 .include outputs.meas
 
 * RESIDUAL OFFSET

@@ -1,21 +1,14 @@
-* Shared testbench fixture: supply ramp, EN at the end of the ramp, CLK, chip, loads
+* EN and CLK drivers and the chip, shared by the transient benches
 .include ../spice/watrim.spice
 .include ../spice/watrim_logic.spice
 .include ../build/watrim_analog.spice
 
-* SUPPLY AND CONTROLS
+* CONTROLS
 * EN and CLK come through kit buffers on the ramping supply, so their edges are the cells' own.
-vsup vdd 0 pwl(0 0 {tramp} {vdd})
 ven ensrc 0 pwl(0 0 {tramp} 0 {tramp+2n} {vdd})
 xenbuf ensrc 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 vclk clksrc 0 pulse(0 {vdd*clkon} 0.5u 2n 2n 0.498u 1u)
 xclkbuf clksrc 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 
-* CHIP AND LOADS AT MID-COMPLIANCE
+* CHIP
 xdut vdd 0 en clk src1 src2 src3 src4 snk1 snk2 ready t0 t1 t2 t3 t4 t5 watrim
-vsrc1 src1 0 pwl(0 0 {tramp} {vdd/2-0.1})
-vsrc2 src2 0 pwl(0 0 {tramp} {vdd/2-0.1})
-vsrc3 src3 0 pwl(0 0 {tramp} {vdd/2-0.1})
-vsrc4 src4 0 pwl(0 0 {tramp} {vdd/2-0.1})
-vsnk1 snk1 0 pwl(0 0 {tramp} {vdd/2+0.1})
-vsnk2 snk2 0 pwl(0 0 {tramp} {vdd/2+0.1})

@@ -18,7 +18,6 @@ fcas vcp 0 vrm 0.1
 xmc cd vg vddc vddc sky130_fd_pr__pfet_01v8 L=8 W=50 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 mult=1 m=1
 xmcc vg vcp cd vddc sky130_fd_pr__pfet_01v8_lvt L=0.5 W=50 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 mult=1 m=1
 xmcp vcp vcp vddc vddc sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-cvg vg 0 20p
 
 * DEVICES UNDER TEST
 xptat vddp 0 en vpt ptat_bias
@@ -66,6 +65,8 @@ let offset = 1000*(v(inp) - v(inm))
 let servo = 1000*abs(v(out) - v(vg))
 
 * FIGURES
+* Spans are magnitudes from the mid-point of codes 31 and 32. dac_set_bit_sign is +1 when a set
+* bit raises the trip point of INP - INM.
 let mid = (offset[31] + offset[32])/2
 let direction = 1
 if offset[63] < offset[0]

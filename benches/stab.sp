@@ -8,11 +8,11 @@ vsup vdd 0 {vdd}
 xtie 0 0 vdd vdd hi lo sky130_fd_sc_hd__conb_1
 
 * BLOCKS OF WATRIM_ANALOG WITH THE LOOP OPENED AT THE LOOP SWITCH
-xcore vdd 0 hi vg vcp ina inb bg_core
+xcore vdd 0 hi vg vcp ina inb a bg_core
 xptat vdd 0 hi vpt ptat_bias
 xamp vdd 0 hi ainb ina aout vpt vg loada loadb lo hi lo hi err_amp
 xdac vdd 0 vg vcp lo lo lo lo lo hi hi hi hi hi hi lo loada loadb trim_dac
-xsu vdd 0 hi hi vg vpt ina core_ok startup
+xsu vdd 0 hi hi vg vpt a ina core_ok startup
 xcal vdd 0 ina inb ainb hi lo hi lo aout vgx cmp cal_sw
 xcas vdd 0 vg vcp vcn cas_bias
 xbank vdd 0 vg vcp vcn src1 src2 src3 src4 snk1 snk2 bias_bank
@@ -37,7 +37,7 @@ iprobe 0 vgx dc 0 ac 0
 .control
 set num_threads=1
 op
-print v(vg) v(ina) v(inb) i(vsrc1)
+print v(vg) v(ina) v(inb) i(vsrc1) v(xsu.x) v(xsu.y) v(vpt) v(aout) v(loada) v(loadb) v(vcp) v(core_ok)
 alter vprobe acmag = 1
 ac dec 20 100 100meg
 let vx1 = v(vgx)

@@ -1,6 +1,7 @@
 * watrim untrimmed: loop closed at code 32, no clock, no calibration
 .param tramp=10u clkon=0 tread=49u
 .include chip_fixture.spice
+.include ramp_loads.spice
 .include outputs.meas
 .meas tran inb_v find v(xdut.xana.inb) at={tread}
 .meas tran ina_v find v(xdut.xana.ina) at={tread}

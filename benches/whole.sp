@@ -1,6 +1,7 @@
 * watrim whole circuit: supply ramp, EN at its end, 1 MHz clock, calibration through the controller
 .param tramp=10u clkon=1 tread={tramp+199u}
 .include chip_fixture.spice
+.include ramp_loads.spice
 .include outputs.meas
 
 .tran 100n {tramp+200u} uic

@@ -13,6 +13,7 @@ C {iopin.sym} -300 -350 0 0 {name=p4 lab=VG}
 C {ipin.sym} -300 -320 0 0 {name=p5 lab=VCP}
 C {opin.sym} -300 -290 0 0 {name=p6 lab=INA}
 C {opin.sym} -300 -260 0 0 {name=p7 lab=INB}
+C {opin.sym} -300 -230 0 0 {name=p8 lab=A}
 T {MIRROR} 0 -460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 -380 0 0 {name=M1 L=8 W=50 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

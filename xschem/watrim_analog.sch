@@ -36,14 +36,6 @@ C {iopin.sym} -400 180 0 0 {name=p27 lab=SRC3}
 C {iopin.sym} -400 210 0 0 {name=p28 lab=SRC4}
 C {iopin.sym} -400 240 0 0 {name=p29 lab=SNK1}
 C {iopin.sym} -400 270 0 0 {name=p30 lab=SNK2}
-C {bg_core.sym} 0 -500 0 0 {name=xcore}
-C {lab_pin.sym} -80 -560 0 0 {name=l31 lab=VDD}
-C {lab_pin.sym} -80 -440 0 0 {name=l32 lab=VSS}
-C {lab_pin.sym} -80 -520 0 0 {name=l33 lab=EN}
-C {lab_pin.sym} 80 -560 0 1 {name=l34 lab=VG}
-C {lab_pin.sym} -80 -480 0 0 {name=l35 lab=VCP}
-C {lab_pin.sym} 80 -500 0 1 {name=l36 lab=INA}
-C {lab_pin.sym} 80 -460 0 1 {name=l37 lab=INB}
 C {ptat_bias.sym} 400 -500 0 0 {name=xptat}
 C {lab_pin.sym} 300 -520 0 0 {name=l38 lab=VDD}
 C {lab_pin.sym} 300 -500 0 0 {name=l39 lab=VSS}
@@ -115,15 +107,6 @@ C {capa.sym} 460 500 0 0 {name=CWAOUT value=30f}
 C {lab_pin.sym} 460 470 0 0 {name=l113 lab=AOUT}
 C {lab_pin.sym} 460 530 0 0 {name=l114 lab=VSS}
 
-C {startup.sym} 0 0 0 0 {name=xsu}
-C {lab_pin.sym} -80 20 0 0 {name=l601 lab=VDD}
-C {lab_pin.sym} -80 40 0 0 {name=l602 lab=VSS}
-C {lab_pin.sym} -80 60 0 0 {name=l603 lab=EN}
-C {lab_pin.sym} -80 80 0 0 {name=l604 lab=HOLD_B}
-C {lab_pin.sym} -80 100 0 0 {name=l605 lab=VG}
-C {lab_pin.sym} -80 120 0 0 {name=l606 lab=VPT}
-C {lab_pin.sym} -80 140 0 0 {name=l607 lab=INA}
-C {lab_pin.sym} 80 20 0 1 {name=l608 lab=CORE_OK}
 C {cal_sw.sym} 400 0 0 0 {name=xcal}
 C {lab_pin.sym} 320 20 0 0 {name=l609 lab=VDD}
 C {lab_pin.sym} 320 40 0 0 {name=l610 lab=VSS}
@@ -137,3 +120,23 @@ C {lab_pin.sym} 320 160 0 0 {name=l617 lab=CMPMODE}
 C {lab_pin.sym} 320 180 0 0 {name=l618 lab=AOUT}
 C {lab_pin.sym} 320 200 0 0 {name=l619 lab=VG}
 C {lab_pin.sym} 480 40 0 1 {name=l620 lab=CMP}
+
+C {bg_core.sym} 0 -500 0 0 {name=xcore}
+C {lab_pin.sym} -80 -560 0 0 {name=l801 lab=VDD}
+C {lab_pin.sym} -80 -440 0 0 {name=l802 lab=VSS}
+C {lab_pin.sym} -80 -520 0 0 {name=l803 lab=EN}
+C {lab_pin.sym} 80 -560 0 1 {name=l804 lab=VG}
+C {lab_pin.sym} -80 -480 0 0 {name=l805 lab=VCP}
+C {lab_pin.sym} 80 -500 0 1 {name=l806 lab=INA}
+C {lab_pin.sym} 80 -460 0 1 {name=l807 lab=INB}
+C {lab_pin.sym} 80 -440 0 1 {name=l808 lab=A}
+C {startup.sym} 0 0 0 0 {name=xsu}
+C {lab_pin.sym} -80 20 0 0 {name=l809 lab=VDD}
+C {lab_pin.sym} -80 40 0 0 {name=l810 lab=VSS}
+C {lab_pin.sym} -80 60 0 0 {name=l811 lab=EN}
+C {lab_pin.sym} -80 80 0 0 {name=l812 lab=HOLD_B}
+C {lab_pin.sym} -80 100 0 0 {name=l813 lab=VG}
+C {lab_pin.sym} -80 120 0 0 {name=l814 lab=VPT}
+C {lab_pin.sym} -80 140 0 0 {name=l815 lab=A}
+C {lab_pin.sym} -80 160 0 0 {name=l816 lab=INA}
+C {lab_pin.sym} 80 20 0 1 {name=l817 lab=CORE_OK}
