@@ -87,7 +87,11 @@ if (dac_servo_err_mv > 5) | (dac_iptat_ua < 0.2)
   let dac_step_min_mv = -1000
 end
 print offset
-print dac_span_neg_mv dac_span_pos_mv dac_step_max_mv dac_step_min_mv
+let dac_span_mv = dac_span_neg_mv
+if dac_span_pos_mv < dac_span_mv
+  let dac_span_mv = dac_span_pos_mv
+end
+print dac_span_mv dac_span_neg_mv dac_span_pos_mv dac_step_max_mv dac_step_min_mv
 print dac_servo_err_mv dac_set_bit_sign dac_iptat_ua dac_iamp_ua dac_idac_ua
 .endc
 .end

@@ -1,4 +1,4 @@
-// Offset calibration sequencer with a 6-bit successive-approximation search.
+// Offset calibration sequencer: a 6-bit successive-approximation search, then a 3-bit search around its result.
 module watrim_ctrl (
   input  logic       clk,
   input  logic       en,
@@ -18,7 +18,8 @@ module watrim_ctrl (
     COMPARE = 3'd2,
     SEARCH  = 3'd3,
     RESTORE = 3'd4,
-    CLOSE   = 3'd5
+    SETTLE  = 3'd5,
+    CLOSE   = 3'd6
   } state_t;
 
   localparam logic [5:0] MID_CODE = 6'd32;
@@ -41,10 +42,28 @@ module watrim_ctrl (
 
   assign core_ok_s = core_ok_sync[1];
 
-  // SEQUENCER
+  // SECOND SEARCH WINDOW
+  // The first search runs with VG held at the untrimmed core current, so its code is off by a
+  // share of the offset's square. After 4 clocks with the loop closed on that code, the second
+  // runs at the corrected current over the eight codes from four below the first result,
+  // starting from that result.
   state_t     state;
   logic [2:0] count;      // clocks within a step
   logic [2:0] bit_index;  // bit under trial
+  logic       fine;       // second search
+  logic [5:0] base;       // lowest code of the second search
+  logic [2:0] offset;     // second search code above base
+  logic [5:0] window_low;
+
+  logic [2:0] next_offset;
+
+  assign window_low = (trim < 6'd4) ? 6'd0 : (trim > 6'd59) ? 6'd56 : trim - 6'd4;
+
+  always_comb begin
+    next_offset = offset;
+    next_offset[bit_index[1:0]] = cmp;
+    if (bit_index != 3'd0) next_offset[bit_index[1:0] - 2'd1] = 1'b1;
+  end
 
   // Every output is a flop, so the analog switches never see a decode glitch.
   always_ff @(posedge clk or negedge rst_n) begin
@@ -52,6 +71,9 @@ module watrim_ctrl (
       state     <= WAIT;
       count     <= 3'd0;
       bit_index <= 3'd5;
+      fine      <= 1'b0;
+      base      <= 6'd0;
+      offset    <= 3'd0;
       hold      <= 1'b0;
       tie       <= 1'b0;
       cmpmode   <= 1'b0;
@@ -79,11 +101,18 @@ module watrim_ctrl (
 
         COMPARE:
           if (count == 3'd1) begin
-            state     <= SEARCH;
-            count     <= 3'd0;
-            bit_index <= 3'd5;
-            trim      <= MID_CODE;
-            eq        <= 1'b1;
+            state <= SEARCH;
+            count <= 3'd0;
+            eq    <= 1'b1;
+            if (fine) begin
+              bit_index <= 3'd2;
+              base      <= window_low;
+              offset    <= 3'b100;
+              trim      <= window_low + 6'd4;
+            end else begin
+              bit_index <= 3'd5;
+              trim      <= MID_CODE;
+            end
           end else begin
             count <= count + 3'd1;
           end
@@ -94,25 +123,46 @@ module watrim_ctrl (
           count <= count + 3'd1;
           if (count == 3'd0) eq <= 1'b0;
           if (count == 3'd3) begin
-            count           <= 3'd0;
-            trim[bit_index] <= cmp;
+            count <= 3'd0;
+            if (fine) begin
+              offset <= next_offset;
+              trim   <= base + {3'd0, next_offset};
+            end else begin
+              trim[bit_index] <= cmp;
+              if (bit_index != 3'd0) trim[bit_index - 1] <= 1'b1;
+            end
             if (bit_index == 3'd0) begin
               state   <= RESTORE;
               tie     <= 1'b0;
               cmpmode <= 1'b0;
             end else begin
-              bit_index           <= bit_index - 3'd1;
-              trim[bit_index - 1] <= 1'b1;
-              eq                  <= 1'b1;
+              bit_index <= bit_index - 3'd1;
+              eq        <= 1'b1;
             end
           end
         end
 
         RESTORE: begin
-          state <= CLOSE;
           hold  <= 1'b0;
-          ready <= 1'b1;
+          count <= 3'd0;
+          if (fine) begin
+            state <= CLOSE;
+            ready <= 1'b1;
+          end else begin
+            state <= SETTLE;
+            fine  <= 1'b1;
+          end
         end
+
+        // loop closed on the first code for 4 clocks, several loop time constants
+        SETTLE:
+          if (count == 3'd3) begin
+            state <= OPEN;
+            count <= 3'd0;
+            hold  <= 1'b1;
+          end else begin
+            count <= count + 3'd1;
+          end
 
         default: ;  // close holds the code
       endcase

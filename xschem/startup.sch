@@ -22,7 +22,7 @@ C {lab_pin.sym} 80 -570 0 1 {name=l10 lab=A3}
 C {lab_pin.sym} 40 -540 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 80 -510 0 1 {name=l12 lab=VSS}
 T {small unit: the same VEB as Q1 at about 1/63 of its current} 100 -590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -620 0 0 {name=MQB[2:0] L=2 W=1.75 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -620 0 0 {name=MQB L=2 W=1.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -30,8 +30,8 @@ C {lab_pin.sym} 280 -650 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 280 -590 0 1 {name=l14 lab=A3}
 C {lab_pin.sym} 240 -620 0 0 {name=l15 lab=VPT}
 C {lab_pin.sym} 280 -620 0 1 {name=l16 lab=VDD}
-T {3 ptat units: Q1 at 2.2 uA, about 72% of the core current, releases} 300 -650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -620 0 0 {name=MQH L=2 W=1.75 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {1 ptat unit keeps CORE_OK once released} 300 -650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -620 0 0 {name=MQH[3:0] L=2 W=1.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 480 -530 0 1 {name=l21 lab=NQH}
 C {lab_pin.sym} 480 -470 0 1 {name=l22 lab=A3}
 C {lab_pin.sym} 440 -500 0 0 {name=l23 lab=OKR}
 C {lab_pin.sym} 480 -500 0 1 {name=l24 lab=VDD}
-T {fourth unit while CORE_OK is low: re-engage near 66%} 500 -650 0 0 0.2 0.2 {}
+T {4 more units while CORE_OK is low: release near 70%. The 5:1 hysteresis (30 mV at node A at -40 C) outweighs the kick's own pull on node A} 500 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 -660 0 0 {name=MCT[3:0] L=2 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -390,7 +390,7 @@ C {lab_pin.sym} 2080 780 0 1 {name=l188 lab=VSS}
 T {KICKS} 0 140 0 0 0.3 0.3 {}
 T {The core is started through the amplifier: current into INA makes the amplifier pull VG down} 0 170 0 0 0.2 0.2 {}
 T {with its own output stage, so the kick never fights the loop and the Miller capacitor is not wound up.} 0 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 280 0 0 {name=MKA L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 60 280 0 0 {name=MKA L=16 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -398,7 +398,7 @@ C {lab_pin.sym} 80 250 0 1 {name=l189 lab=VDD}
 C {lab_pin.sym} 80 310 0 1 {name=l190 lab=NKA}
 C {lab_pin.sym} 40 280 0 0 {name=l191 lab=KICK_B}
 C {lab_pin.sym} 80 280 0 1 {name=l192 lab=VDD}
-T {about 1.5 uA: INA 50 mV up while the core is off, a few mV once Q1 conducts} 100 250 0 0 0.2 0.2 {}
+T {about 0.7 uA: INA 60 mV up while the core is off, node A only 2 mV once Q1 conducts} 100 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 400 0 0 {name=MKAH L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
