@@ -1,5 +1,4 @@
-* watrim calibration with a forced amplifier offset: the analog top wired block by block,
-* with a source of vos in series with the amplifier's non-inverting input
+* watrim calibration with a forced amplifier offset: the analog top wired block by block, with vos in series with the amplifier's non-inverting input
 .include ../spice/watrim_logic.spice
 .include ../build/watrim_analog.spice
 .param tramp=10u clkon=1 vos=0
@@ -37,14 +36,14 @@ vsnk1 snk1 0 pwl(0 0 {tramp} {vdd/2+0.1})
 vsnk2 snk2 0 pwl(0 0 {tramp} {vdd/2+0.1})
 .tran 100n 100u uic
 
-* RESIDUAL, CODE, READY
+* RESIDUAL, CODE AND READY
 .meas tran inb_avg avg v(inb) from=94u to=99u
 .meas tran ina_avg avg v(ina) from=94u to=99u
 .meas tran forced_residual_mv param='abs(1000*(inb_avg-ina_avg))'
-.meas tran isrc1_ua find par('1e6*i(vsrc1)') at=99u
+.meas tran isrc1 find i(vsrc1) at=99u
+.meas tran isrc1_ua param='1e6*isrc1'
 .meas tran ready_v find v(ready) at=99u
-.meas tran t_ready when v(ready)='vdd/2' rise=1
-.meas tran ready_us param='(t_ready - tramp)*1e6'
+.meas tran ready_ok param='ready_v > vdd/2 ? 1 : 0'
 .meas tran d0v find v(d0) at=99u
 .meas tran d1v find v(d1) at=99u
 .meas tran d2v find v(d2) at=99u
@@ -55,7 +54,7 @@ vsnk2 snk2 0 pwl(0 0 {tramp} {vdd/2+0.1})
 
 .control
 set num_threads=1
-save all
+save v(inb) v(ina) i(vsrc1) v(ready) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 run
 quit
 .endc

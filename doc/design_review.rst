@@ -55,7 +55,7 @@ First review of the plan
    * - 8
      - Below half the nominal current the amplifier input is under 1 mV, so an offset of the wrong sign drives the core back to zero
      - high
-     - The start-up releases only once Q1 carries a fixed share of its PTAT current, 61% to 74% of nominal at the three corners
+     - The start-up releases only once Q1 carries a fixed share of its PTAT current, 64% to 84% of nominal at the three corners
      - startup rows; project row startup_mismatch (30 samples at tt and ss_cold, 10 us ramp)
    * - 9
      - ff, 85 C: 20 nA of start-up current on the held VG moves it 40 to 110 mV over the hold
@@ -88,10 +88,10 @@ Second review of the plan
    * - 1
      - The DAC unit current is a copy of the core current, and VG is held at the untrimmed current during the search. A search at 85% of nominal current finds a code worth 15% too little once the loop closes, an error that grows with the square of the offset.
      - high
-     - Confirmed at tt with a forced offset of 10.5 mV (3 sigma): 2.06 mV residual with one search. The controller now closes the loop on the first code for 8 clocks and runs a second 3-bit search over the eight codes around it, at the corrected current.
-     - cal_offset bench with vos = +-10.5 mV (recorded in doc, not in CI); offset_residual over the mismatch run
+     - Confirmed at tt with a forced offset of +10.5 mV (3 sigma): 2.06 mV left with one search, 1.07 mV at -10.5 mV. The controller now closes the loop on the first code for 4 clocks and runs a second 3-bit search over the eight codes around it, at the corrected current: 0.81 mV and 0.34 mV at tt, 0.85 mV at worst over the corners. READY comes 63 to 73 us after EN.
+     - project rows offset_forced_residual and offset_forced_ready (cal_offset bench, vos = +-10.5 mV, every corner); offset_residual over the mismatch run
    * - 2
      - A release at 88% of nominal leaves a part with -10 mV offset below the release (the start-up never lets go); a release at 50% at -40 C lets a -3.5 mV part chatter
      - high
-     - Release now 61% to 74% of nominal at the three corners with 25% hysteresis, and the start-up kicks through the amplifier input, so an offset only shifts where the loop settles
-     - startup rows; project row startup_mismatch; cal_offset bench with vos = +-10.5 mV
+     - The release now compares Q1's current with a PTAT reference and lands at 64% (ff, 85 C), 73% (tt) and 84% (ss, -40 C) of nominal, with 5:1 hysteresis. The plan's 50% to 90% holds; the 60% to 75% suggested here does not at ss, -40 C. The start-up kicks through the amplifier's input, so an offset of either sign only delays the release, and both signs of a 3 sigma offset reach READY at every corner.
+     - project rows startup_release_window, offset_forced_ready and startup_mismatch

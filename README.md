@@ -1,0 +1,102 @@
+# watrim
+
+watrim is a self-calibrating 10 uA bias generator for the receive chain of a SKY130 radio transceiver. A current-mode bandgap with split resistor dividers makes one reference current, a two-stage error amplifier holds the core's taps equal, and a 6-bit trim DAC on the amplifier's first-stage load removes the amplifier's offset at every enable. The current is copied to four cascoded PMOS sources (LNA, mixer, filter, ADC) and two cascoded NMOS sinks. The supply is 1.62 to 1.98 V and the temperature -40 to 85 C.
+
+At enable a SystemVerilog controller opens the loop, ties the amplifier's inputs together, takes the Miller capacitor out and runs a successive-approximation search at four clocks per bit against the transistors. It closes the loop on that code for four clocks, so that VG follows the corrected current, and then runs a 3-bit search over the eight codes around the first result before it closes the loop for good and raises READY.
+
+## Block diagram
+
+```
+            VDD
+             |
+  EN ---> [startup] --core_ok--> +-------------+
+   kick INA, VPT   <-- node A    | watrim_ctrl | <-- CLK (1 MHz)
+                                 |  (SV, SAR)  |
+  [bg_core] <--VG-- [cal_sw] <-- +-------------+ --> READY
+   INA INB  A        ^   ^  hold, tie, cmpmode, eq | trim[5:0] = TRIM
+    |   |            |   |                         v
+    +---+--------> [err_amp] <---------------- [trim_dac] <-- VG (core current copy)
+                     ^   | cmp (comparator mode)
+       PTAT tail  [ptat_bias]
+  VG, VCP, VCN --> [bias_bank] --> SRC1..4, SNK1..2
+        ^
+   [cas_bias]
+```
+
+| block | file | what it is |
+|---|---|---|
+| bg_core | xschem/bg_core.sch | M1, M2 (pfet W=50 L=8) with lvt cascodes, Q1 and eight Q2 units, R1 of 2 and R2 of 26 units of 5.51 kohm, tap ratio 17/26 |
+| ptat_bias | xschem/ptat_bias.sch | weak-inversion beta multiplier on res_high_po, n VT ln 8 / R, gives VPT |
+| err_amp | xschem/err_amp.sch | lvt PMOS pair, NMOS mirror load, second stage from VPT, 5.6 pF Miller capacitor with a series switch, EQ switch |
+| trim_dac | xschem/trim_dac.sch | six binary NMOS sinks of 1 to 32 units, each steered to one side of the load, unit current copied from VG |
+| startup | xschem/startup.sch | kicks INA and VPT until Q1 carries a fixed share of its PTAT current, then raises CORE_OK |
+| cal_sw | xschem/cal_sw.sch | loop switch from the amplifier to VG, input tie switches, comparator read gate |
+| cas_bias | xschem/cas_bias.sch | VCP and VCN for the low-voltage cascodes |
+| bias_bank | xschem/bias_bank.sch | four cascoded PMOS sources and two cascoded NMOS sinks |
+| watrim_analog | xschem/watrim_analog.sch | the analog top |
+| watrim_logic | spice/watrim_logic.spice | d_cosim instance of the controller (Verilator) with bridges and kit buffers to the switches |
+| watrim | spice/watrim.spice | the chip: analog top and logic |
+| watrim_ctrl | rtl/watrim_ctrl.sv | the calibration controller |
+
+## Results
+
+Every figure below is the worst over the corners (tt 1.8 V 27 C; ss 1.62 V -40 C with high resistors; ff 1.98 V 85 C with low resistors) and, where a row has samples, over 30 fixed-seed mismatch samples. All of them come from `signoff run signoff/watrim.toml`, simulated from the schematic netlists with estimated wire loads (no layout is drawn yet).
+
+| row | limit | figure | where |
+|---|---|---|---|
+| function_tt, worst output after calibration | 2% | 0.96% | tt |
+| function_corners | 25% | 15.1% | ff_hot |
+| settling, EN to every output within 1% | 80 us | 71.3 us | ss_cold, 200 us ramp |
+| offset_residual | 1.5 mV | 0.89 mV | tt, sample 17 |
+| offset_residual_stretch | 0.75 mV | 0.89 mV, missed | tt, sample 17 |
+| offset_before (reported) | none | -7.6 to 5.5 mV | 90 samples |
+| accuracy_untrimmed (stretch) | 10% | 27.1%, missed | ff_hot, sample 29 |
+| tempco, box method, code held | 120 ppm/C | 68.3 ppm/C | ss_cold |
+| sigma_src1 to sigma_src4 | 1.5% | 0.92% | ff_hot, 27 C |
+| sigma_snk1, sigma_snk2 | 1.5% | 0.96% | ss_cold, 27 C |
+| line_compliance | 1% | 0.21% | ss_cold |
+| supply_current | 100 uA | 47.5 uA | tt |
+| phase_margin, start-up attached | 50 deg | 85.3 deg | ss_cold |
+| startup_time | 20 us | 1.9 us | ss_cold, 10 us ramp |
+| startup_release | 20 nA | 0.007 nA | ff_hot |
+| tempco_mismatch (project row) | 120 ppm/C | 115 ppm/C | tt, sample 5 |
+| startup_mismatch (project row) | 20 us | 2.2 us | ss_cold, sample 17 |
+| vg_droop over the hold (project row) | 1 mV | 0.24 mV | ss_cold |
+| dac_span (project row) | 20 mV | 23.7 mV | ff_hot |
+| dac_step (project row) | 1.0 mV | 0.88 mV | ss_cold |
+| startup_release_window (project row) | 50% to 90% | 64% to 84% | ff_hot, ss_cold |
+| offset_forced_residual, +-10.5 mV forced (project row) | 1.5 mV | 0.85 mV | ss_cold, +10.5 mV |
+
+The model, the controller's bench and flow, and the layout are not built yet; their rows are open in signoff/pending and print as not measured.
+
+## Ports and operating conditions
+
+| port | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V, one supply for analog and logic |
+| EN | logic in | high runs and calibrates, low powers down and resets the controller |
+| CLK | logic in | 1 MHz calibration clock |
+| SRC1 to SRC4 | analog out | 10 uA sourced, compliance 0.3 V to VDD - 0.5 V |
+| SNK1, SNK2 | analog out | 10 uA sunk, compliance 0.5 V to VDD - 0.3 V |
+| READY | logic out | calibration finished, code held |
+| TRIM[5:0] | logic out | held code, for test |
+
+- EN must stay low until VDD is within range. A calibration during a slow ramp with EN tied to VDD runs below the amplifier's headroom and is not supported, although the core itself starts.
+- CLK must run from EN to READY. With no clock the controller stays at code 32 with the loop closed.
+
+## Build and test
+
+The project needs the chip machine image's tools: ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, tclsh with tcllib, and **signoff**, the sign-off command. `signoff` judges every row of the specification over corners and mismatch and prints a verdict on its last line. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, and `SIGNOFF FAIL` fails the build.
+
+| command | does |
+|---|---|
+| `make` | netlists every schematic into build/ and builds the controller's Verilator library for d_cosim |
+| `make sim` | runs the whole circuit at tt and prints the six outputs, the code and READY |
+| `make tcltest` | runs the tcltest suites of the measurement scripts |
+| `make test` | the test command: builds, runs the tcltest suites, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
+
+CI runs `.ci/run`, which installs what the build uses and calls `make test`. CI_TIME
+
+## Layout
+
+Nothing is drawn yet. The core, the amplifier and the trim DAC are to be drawn in Magic Tcl and signed off from their extraction; until then every figure above comes from the schematic, and the open items are listed in signoff/pending.
