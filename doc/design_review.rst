@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut. Every finding below was worked
-through by hand calculation or a short simulation, and the table says which run now covers it.
-Severity is that of the failure if nothing had been done.
+The plan was reviewed twice. The first review's findings were worked by hand calculation from
+the kit's model cards and fixed in the plan before any design work. The cases of the second
+review were each run in a short simulation of the first cut. The tables say which run now
+covers each one. Severity is that of the failure if nothing had been done.
 
 First review of the plan
 ------------------------

@@ -82,10 +82,12 @@ module watrim_ctrl (
       ready     <= 1'b0;
     end else begin
       case (state)
-        WAIT:
-          if (!core_ok_s) begin
+        // WAIT needs core_ok for 8 clocks; SETTLE keeps the loop closed on the first code
+        // for 4 clocks, several loop time constants
+        WAIT, SETTLE:
+          if (state == WAIT && !core_ok_s) begin
             count <= 3'd0;
-          end else if (count == 3'd7) begin
+          end else if (count == ((state == WAIT) ? 3'd7 : 3'd3)) begin
             state <= OPEN;
             count <= 3'd0;
             hold  <= 1'b1;
@@ -153,16 +155,6 @@ module watrim_ctrl (
             fine  <= 1'b1;
           end
         end
-
-        // loop closed on the first code for 4 clocks, several loop time constants
-        SETTLE:
-          if (count == 3'd3) begin
-            state <= OPEN;
-            count <= 3'd0;
-            hold  <= 1'b1;
-          end else begin
-            count <= count + 3'd1;
-          end
 
         default: ;  // close holds the code
       endcase
