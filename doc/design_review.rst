@@ -21,7 +21,7 @@ First review of the plan
    * - 1
      - ss, -40 C, 1.62 V: a regular PMOS cascode needs VCP at or below ground, so the mirrors leave saturation
      - high
-     - Cascodes and the VCP diode are pfet_01v8_lvt, drawn wide; mirrors stay pfet_01v8. Every PMOS cascode is the same W=100 L=1 device.
+     - Cascodes and the VCP diode are pfet_01v8_lvt, drawn wide; mirrors stay pfet_01v8. M1, M2 and every bank source have the same W=100 L=1 cascode.
      - line_compliance at every corner; the line bench prints vcp_v and vsd_min_v
    * - 2
      - A trim ratioed to the load weighs I/gm1, which follows n VT, so a held trim drifts 40% over temperature

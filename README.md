@@ -95,7 +95,7 @@ The project needs the chip machine image's tools: ngspice 45 with d_cosim, xsche
 | `make tcltest` | runs the tcltest suites of the measurement scripts |
 | `make test` | the test command: builds, runs the tcltest suites, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-CI runs `.ci/run`, which installs what the build uses and calls `make test`. On a clean clone with an empty HOME it took 1555 s (26 minutes) on an 8-core machine, nearly all of it in `signoff run`.
+CI runs `.ci/run`, which installs what the build uses and calls `make test`. On a clean clone with an empty HOME it took 1219 s (20 minutes) on an 8-core machine, nearly all of it in `signoff run`.
 
 ## Layout
 
