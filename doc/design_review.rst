@@ -4,7 +4,9 @@ Design review
 The plan was reviewed twice. The first review's findings were worked by hand calculation from
 the kit's model cards and fixed in the plan before any design work. The cases of the second
 review were each run in a short simulation of the first cut. The tables say which run now
-covers each one. Severity is that of the failure if nothing had been done.
+covers each one. Severity is that of the failure if nothing had been done. Figures in the
+second table come from the cal_offset and release benches of signoff/watrim.toml, run with
+``signoff sim`` before each change and with ``signoff run`` after it, from the schematic netlists.
 
 First review of the plan
 ------------------------
