@@ -13,16 +13,18 @@ netlists: $(NETLISTS)
 include $(wildcard mk/*.mk)
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder
-build/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+define netlist
 	@mkdir -p build $(HOME)/.xschem
 	$(XSCHEM) -o build $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; rm -f $@; exit 1; }
+endef
+
+build/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	$(netlist)
 
 # The top is included by the benches, so its own .subckt header is uncommented.
 $(patsubst %,build/%.spice,$(TOP)): build/%.spice: xschem/%.sch $(patsubst %,xschem/%.sch,$(BLOCKS)) $(wildcard xschem/*.sym)
-	@mkdir -p build $(HOME)/.xschem
-	$(XSCHEM) -o build $<
-	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; rm -f $@; exit 1; }
+	$(netlist)
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.subckt $* /,/^\*\./ s/^\*+/+/' $@
 
 sim: all
