@@ -38,7 +38,7 @@ First review of the plan
    * - 4
      - The kit's VEB1 at 5.2 uA makes R1 = 10.4 k, R2 = 141 k give 10.27 uA
      - medium
-     - R1 of 2 and R2 of 26 units of 5.51 kohm (R2/R1 = 13 centres the curvature), giving 10.03 uA at tt
+     - R1 of 2 and R2 of 26 units of 5.51 kohm (R2/R1 = 13 centres the curvature), giving 10.03 uA (untrimmed bench, tt, schematic)
      - function_tt, accuracy_untrimmed
    * - 5
      - Calibration leaves M1 against M2 and the tap ratios in the output, 1.44% to 1.51% sigma with the first sizes
@@ -58,7 +58,7 @@ First review of the plan
    * - 8
      - Below half the nominal current the amplifier input is under 1 mV, so an offset of the wrong sign drives the core back to zero
      - high
-     - The start-up releases only once Q1 carries a fixed share of its PTAT current, 64% to 84% of nominal at the three corners
+     - The start-up releases only once Q1 carries a fixed share of its PTAT current, 64% to 84% of nominal at the three corners (release bench, schematic)
      - startup rows; project row startup_mismatch (30 samples at tt and ss_cold, 10 us ramp)
    * - 9
      - ff, 85 C: 20 nA of start-up current on the held VG moves it 40 to 110 mV over the hold
