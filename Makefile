@@ -6,7 +6,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists sim test tcltest clean
 
-all: netlists ctrl
+all: netlists ctrl layout
 
 netlists: $(NETLISTS)
 

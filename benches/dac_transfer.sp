@@ -22,7 +22,7 @@ xmcp vcp vcp vddc vddc sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 
 * DEVICES UNDER TEST
 xptat vddp 0 en vpt ptat_bias
 xamp vdda 0 en inp inm out vpt vg loada loadb cmpmode cmpmode_b eq eq_b err_amp
-xdac vddd 0 vg vcp d0 d1 d2 d3 d4 d5 d0_b d1_b d2_b d3_b d4_b d5_b loada loadb trim_dac
+xdac vddd 0 vg vcp d0 d1 d2 d3 d4 d5 d0_b d1_b d2_b d3_b d4_b d5_b loada loadb cmpmode trim_dac
 
 * MODE LEVELS
 vcmp cmpmode 0 0

@@ -11,7 +11,7 @@ xtie 0 0 vdd vdd hi lo sky130_fd_sc_hd__conb_1
 xcore vdd 0 hi vg vcp ina inb a bg_core
 xptat vdd 0 hi vpt ptat_bias
 xamp vdd 0 hi ainb ina aout vpt vg loada loadb lo hi lo hi err_amp
-xdac vdd 0 vg vcp lo lo lo lo lo hi hi hi hi hi hi lo loada loadb trim_dac
+xdac vdd 0 vg vcp lo lo lo lo lo hi hi hi hi hi hi lo loada loadb cmpmode trim_dac
 xsu vdd 0 hi hi vg vpt a ina core_ok startup
 xcal vdd 0 ina inb ainb hi lo hi lo aout vgx cmp cal_sw
 xcas vdd 0 vg vcp vcn cas_bias

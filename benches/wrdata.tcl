@@ -43,3 +43,14 @@ proc read_table {path} {
     }
     return [list $names $rows]
 }
+
+# Whole text of a file.
+proc slurp {path} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}

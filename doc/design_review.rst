@@ -98,3 +98,67 @@ Second review of the plan
      - high
      - The release now compares Q1's current with a PTAT reference and lands at 64% (ff, 85 C), 73% (tt) and 84% (ss, -40 C) of nominal, with 5:1 hysteresis. The plan's 50% to 90% holds; the 60% to 75% suggested here does not at ss, -40 C. The start-up kicks through the amplifier's input, so an offset of either sign only delays the release, and both signs of a 3 sigma offset reach READY at every corner.
      - project rows startup_release_window, offset_forced_ready and startup_mismatch
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed with short runs at the corners and at eight crossings. Its cases,
+and the one added by a second reader, were repaired as below. Each is covered by a project row
+of signoff/watrim.toml, and the figures come from the benches named there, run with
+``signoff sim`` on the schematic netlists while designing and with ``signoff run`` (core,
+amplifier and DAC extracted) for the final figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 12
+     - EN low: the start-up's node XB floats (about 1.2 V at tt) and the inverter after it draws 1.3 uA
+     - medium
+     - MXBOFF pulls XB to VDD while EN is low. Every other gate node was checked with EN low at the three corners. 0.004 uA at tt, 0.205 uA at ff, 85 C, all of it inverter leakage (pd_current bench).
+     - project row pd_current (at most 0.5 uA, every corner, from a transient)
+   * - 13
+     - The search lands to one side of the loop's null: +10.5 mV forced leaves 0.75 to 1.05 mV, the nominal part parks at -0.44 to -0.73 mV
+     - high
+     - Two causes. A successive-approximation search keeps the highest code below the null, so the residual is up to one step of one sign: one extra DAC unit on OUTB during the comparison puts each trial half a step low and the search rounds to the nearest code. The decision is now taken at the loop's own operating point, by a PMOS pair in cal_sw that compares OUT with the held VG. The comparator trip alone moved no code.
+     - project row code_error_steps (cal_offset bench, code steps around the found one with the loop closed, signed residual printed); offset_residual_stretch
+   * - 20
+     - After eq the first stage must cross the gap between LOADA and the balance point of LOADB (14 mV at ss, -40 C) before the sample, which leaves a one-sided error at ss, -40 C
+     - medium
+     - Each trial now has one eq clock and four of free run. The clock comes out of the wait for CORE_OK (8 to 4) and the settle between searches (4 to 3), so settling at ss, -40 C, 200 us ramp, is 75.3 us. A shorter eq start (LOADB tied to OUT) and M6:M7 ratios of 15:7 and 17:7 were tried and dropped: the first moved tt to the wrong side, the second left the spread of the gap over the corners (2.7 to 14 mV).
+     - code_error_steps; settling
+   * - 14
+     - The tempco bench found its code with a search of its own, not the chip's
+     - high
+     - The tempco bench is a command bench: the chip calibrates at 27 C through d_cosim, and a second ngspice run of the same netlist holds that code with the clock stopped and steps the temperature. Both runs print the output at 27 C; the difference is at most 0.05% over 30 samples against a 0.9% sigma, so both drew the same mismatch.
+     - tempco, tempco_mismatch; project row tempco_same_sample
+   * - 15, 19
+     - tempco over mismatch reaches 115 ppm/C at tt, because the amplifier's remaining offset drifts per sample
+     - high
+     - The drift of offset minus trim was measured per sample (-0.33 to +0.42 mV from -40 to 85 C at tt). Degenerating the loads with 5, 9 and 14 resistor units cut it to as little as -0.07 to +0.16 mV, but with 9 and 5 units the chip no longer starts with EN raised after the ramp at some temperatures, because at start-up the pair's drain voltage falls to 0.07 V. The loads stay undegenerated; the row is met. Details in doc/failures.
+     - tempco_mismatch at tt in the sign-off run; make tempco-mismatch runs it at the three corners
+   * - 16
+     - A residual of 0.001 mV reads as a missing unit prefix and fails the row
+     - medium
+     - Figures that can be near zero are listed in their bench's as_printed (cal, cal_offset, pd_current)
+     - offset benches
+   * - 17
+     - A 100 mV supply step in 10 ns after READY moves every output, because VG is held against ground
+     - medium
+     - Measured, not fixed: 66% at tt, 92% at ss, -40 C, 51% at ff, 85 C (up step, supply_step bench), back within 0.1% about 5 us after the step
+     - project row supply_step_pct (stretch, 10%), missed
+   * - 18
+     - The start-up releases at 89.4% of nominal at ff, -40 C, 1.62 V, against the plan's 90%
+     - medium
+     - Kept as a row at that crossing: 89.2%
+     - project row startup_release_ff_cold
+   * - 21
+     - The sign-off run's CPU time grows past the 30 minutes that CI aims at
+     - medium
+     - The tempco bench calibrates once and powers up 14 times a sample instead of 22; the three-corner tempco over mismatch and the crossings are make targets whose results are recorded; each bench's CPU time is in the README
+     - README

@@ -44,7 +44,7 @@ module watrim_ctrl (
 
   // SECOND SEARCH WINDOW
   // The first search runs with VG held at the untrimmed core current, so its code is off by a
-  // share of the offset's square. After 4 clocks with the loop closed on that code, the second
+  // share of the offset's square. After 3 clocks with the loop closed on that code, the second
   // runs at the corrected current over the eight codes from four below the first result,
   // starting from that result.
   state_t     state;
@@ -82,12 +82,12 @@ module watrim_ctrl (
       ready     <= 1'b0;
     end else begin
       case (state)
-        // WAIT needs core_ok for 8 clocks; SETTLE keeps the loop closed on the first code
-        // for 4 clocks, several loop time constants
+        // WAIT needs core_ok for 4 clocks; SETTLE keeps the loop closed on the first code
+        // for 3 clocks, several loop time constants
         WAIT, SETTLE:
           if (state == WAIT && !core_ok_s) begin
             count <= 3'd0;
-          end else if (count == ((state == WAIT) ? 3'd7 : 3'd3)) begin
+          end else if (count == ((state == WAIT) ? 3'd3 : 3'd2)) begin
             state <= OPEN;
             count <= 3'd0;
             hold  <= 1'b1;
@@ -120,11 +120,12 @@ module watrim_ctrl (
           end
 
         // cmp is sampled with no synchroniser, because a metastable bit
-        // resolves long before the next trial settles
+        // resolves long before the next trial settles. Each trial has one clock of eq and four
+        // of free run, because the first stage needs that long to leave the eq level.
         SEARCH: begin
           count <= count + 3'd1;
           if (count == 3'd0) eq <= 1'b0;
-          if (count == 3'd3) begin
+          if (count == 3'd4) begin
             count <= 3'd0;
             if (fine) begin
               offset <= next_offset;

@@ -71,45 +71,28 @@ C {lab_pin.sym} 480 -110 0 1 {name=l24 lab=E2}
 C {lab_pin.sym} 440 -80 0 0 {name=l25 lab=VSS}
 C {lab_pin.sym} 480 -50 0 1 {name=l26 lab=VSS}
 T {eight units: dVBE = VT ln 8 = 53.8 mV at 27 C} 500 -130 0 0 0.2 0.2 {}
-T {RESISTORS: res_high_po units W=2 L=32.7, 5.51 kohm each} 0 40 0 0 0.3 0.3 {}
+T {RESISTORS: res_high_po_2p85 units L=47.1, 5.51 kohm each, a width that the kit draws} 0 40 0 0 0.3 0.3 {}
 T {2 um width keeps tap-ratio mismatch low, heads under 5% of a unit} 0 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 460 180 0 0 {name=R1[1:0] W=2 L=32.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 460 180 0 0 {name=R1[1:0] L=47.1 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 460 150 0 0 {name=l27 lab=B,NR1}
 C {lab_pin.sym} 460 210 0 0 {name=l28 lab=NR1,E2}
 C {lab_pin.sym} 440 180 0 0 {name=l29 lab=VSS}
 T {R1 = 2 units = 11.0 kohm: 4.9 uA PTAT} 480 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 60 180 0 0 {name=R2A1[8:0] W=2 L=32.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 60 180 0 0 {name=R2A1[8:0] L=47.1 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 60 150 0 0 {name=l30 lab=A,NA1[7:0]}
 C {lab_pin.sym} 60 210 0 0 {name=l31 lab=NA1[7:0],INA}
 C {lab_pin.sym} 40 180 0 0 {name=l32 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 60 300 0 0 {name=R2A2[16:0] W=2 L=32.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 60 300 0 0 {name=R2A2[16:0] L=47.1 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 60 270 0 0 {name=l33 lab=INA,NA2[15:0]}
 C {lab_pin.sym} 60 330 0 0 {name=l34 lab=NA2[15:0],VSS}
 C {lab_pin.sym} 40 300 0 0 {name=l35 lab=VSS}
 T {R2 = 26 units = 143 kohm: 5.1 uA CTAT, R2/R1 = 13 centres the curvature} 80 230 0 0 0.2 0.2 {}
 T {tap ratio k = 17/26 = 0.65 puts INA near 0.47 V} 80 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 260 180 0 0 {name=R2B1[8:0] W=2 L=32.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 260 180 0 0 {name=R2B1[8:0] L=47.1 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 260 150 0 0 {name=l36 lab=B,NB1[7:0]}
 C {lab_pin.sym} 260 210 0 0 {name=l37 lab=NB1[7:0],INB}
 C {lab_pin.sym} 240 180 0 0 {name=l38 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 260 300 0 0 {name=R2B2[16:0] W=2 L=32.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 260 300 0 0 {name=R2B2[16:0] L=47.1 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 260 270 0 0 {name=l39 lab=INB,NB2[15:0]}
 C {lab_pin.sym} 260 330 0 0 {name=l40 lab=NB2[15:0],VSS}
 C {lab_pin.sym} 240 300 0 0 {name=l41 lab=VSS}
-T {WIRE LOADS, ESTIMATED} 800 40 0 0 0.3 0.3 {}
-C {capa.sym} 860 180 0 0 {name=CWA value=30f}
-C {lab_pin.sym} 860 150 0 0 {name=l42 lab=A}
-C {lab_pin.sym} 860 210 0 0 {name=l43 lab=VSS}
-C {capa.sym} 960 180 0 0 {name=CWB value=30f}
-C {lab_pin.sym} 960 150 0 0 {name=l44 lab=B}
-C {lab_pin.sym} 960 210 0 0 {name=l45 lab=VSS}
-C {capa.sym} 1060 180 0 0 {name=CWINA value=20f}
-C {lab_pin.sym} 1060 150 0 0 {name=l46 lab=INA}
-C {lab_pin.sym} 1060 210 0 0 {name=l47 lab=VSS}
-C {capa.sym} 1160 180 0 0 {name=CWINB value=20f}
-C {lab_pin.sym} 1160 150 0 0 {name=l48 lab=INB}
-C {lab_pin.sym} 1160 210 0 0 {name=l49 lab=VSS}
-C {capa.sym} 1260 180 0 0 {name=CWVG value=100f}
-C {lab_pin.sym} 1260 150 0 0 {name=l50 lab=VG}
-C {lab_pin.sym} 1260 210 0 0 {name=l51 lab=VSS}
-T {VG runs to every mirror and the bank} 1200 240 0 0 0.2 0.2 {}

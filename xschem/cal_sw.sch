@@ -49,39 +49,58 @@ C {lab_pin.sym} 640 -260 0 0 {name=l28 lab=TIE}
 C {lab_pin.sym} 680 -260 0 1 {name=l29 lab=VSS}
 T {compare mode: both inputs on INA, the amplifier reads its own offset} 700 -290 0 0 0.2 0.2 {}
 T {COMPARATOR READ} 0 -120 0 0 0.3 0.3 {}
-T {NAND with CMPMODE: no crowbar current from a mid-rail AOUT outside compare mode} 0 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 0 0 0 {name=MRP1 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {PMOS pair against the held VG: CMPN falls when AOUT is above VG, which is the loop's own null} 0 -90 0 0 0.2 0.2 {}
+T {so the trip does not depend on a logic threshold; no current outside compare mode} 0 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 60 0 0 0 {name=MRP1 L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 80 -30 0 1 {name=l30 lab=VDD}
-C {lab_pin.sym} 80 30 0 1 {name=l31 lab=CMPN}
-C {lab_pin.sym} 40 0 0 0 {name=l32 lab=AOUT}
-C {lab_pin.sym} 80 0 0 1 {name=l33 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MRP2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 80 -30 0 1 {name=l59 lab=VDD}
+C {lab_pin.sym} 40 0 0 0 {name=l60 lab=AOUT}
+C {lab_pin.sym} 80 30 0 1 {name=l61 lab=CMPN}
+C {lab_pin.sym} 80 0 0 1 {name=l62 lab=VDD}
+T {L=4 W=1: about 0.4 uA at VG, 2 um2 keeps the gate charge on VG small} 100 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MRV L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 280 -30 0 1 {name=l34 lab=VDD}
-C {lab_pin.sym} 280 30 0 1 {name=l35 lab=CMPN}
-C {lab_pin.sym} 240 0 0 0 {name=l36 lab=CMPMODE}
-C {lab_pin.sym} 280 0 0 1 {name=l37 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 60 120 0 0 {name=MRN1 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 280 -30 0 1 {name=l63 lab=VDD}
+C {lab_pin.sym} 240 0 0 0 {name=l64 lab=VG}
+C {lab_pin.sym} 280 30 0 1 {name=l65 lab=CMPD}
+C {lab_pin.sym} 280 0 0 1 {name=l66 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 660 0 0 0 {name=MRP2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 80 90 0 1 {name=l38 lab=CMPN}
-C {lab_pin.sym} 80 150 0 1 {name=l39 lab=NRS}
-C {lab_pin.sym} 40 120 0 0 {name=l40 lab=AOUT}
-C {lab_pin.sym} 80 120 0 1 {name=l41 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 60 240 0 0 {name=MRN2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 680 -30 0 1 {name=l67 lab=VDD}
+C {lab_pin.sym} 640 0 0 0 {name=l68 lab=CMPMODE}
+C {lab_pin.sym} 680 30 0 1 {name=l69 lab=CMPN}
+C {lab_pin.sym} 680 0 0 1 {name=l70 lab=VDD}
+T {holds CMPN high, so CMP low, outside compare mode} 700 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 60 120 0 0 {name=MRN1 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 80 210 0 1 {name=l42 lab=NRS}
-C {lab_pin.sym} 80 270 0 1 {name=l43 lab=VSS}
-C {lab_pin.sym} 40 240 0 0 {name=l44 lab=CMPMODE}
-C {lab_pin.sym} 80 240 0 1 {name=l45 lab=VSS}
+C {lab_pin.sym} 80 90 0 1 {name=l71 lab=CMPN}
+C {lab_pin.sym} 40 120 0 0 {name=l72 lab=CMPD}
+C {lab_pin.sym} 80 150 0 1 {name=l73 lab=NRS}
+C {lab_pin.sym} 80 120 0 1 {name=l74 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 260 120 0 0 {name=MRND L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 280 90 0 1 {name=l75 lab=CMPD}
+C {lab_pin.sym} 240 120 0 0 {name=l76 lab=CMPD}
+C {lab_pin.sym} 280 150 0 1 {name=l77 lab=NRS}
+C {lab_pin.sym} 280 120 0 1 {name=l78 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 60 240 0 0 {name=MRN2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 80 210 0 1 {name=l79 lab=NRS}
+C {lab_pin.sym} 40 240 0 0 {name=l80 lab=CMPMODE}
+C {lab_pin.sym} 80 270 0 1 {name=l81 lab=VSS}
+C {lab_pin.sym} 80 240 0 1 {name=l82 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 460 0 0 0 {name=MRP3 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

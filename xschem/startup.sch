@@ -240,6 +240,15 @@ C {lab_pin.sym} 2480 -510 0 1 {name=l113 lab=HOLD}
 C {lab_pin.sym} 2480 -450 0 1 {name=l114 lab=VSS}
 C {lab_pin.sym} 2440 -480 0 0 {name=l115 lab=HOLD_B}
 C {lab_pin.sym} 2480 -480 0 1 {name=l116 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2660 -600 0 0 {name=MXBOFF L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2680 -630 0 1 {name=l207 lab=VDD}
+C {lab_pin.sym} 2680 -570 0 1 {name=l208 lab=XB}
+C {lab_pin.sym} 2640 -600 0 0 {name=l209 lab=EN}
+C {lab_pin.sym} 2680 -600 0 1 {name=l210 lab=VDD}
+T {XB is pulled high while EN is low. With VPT at VDD and X at ground nothing else drives it, and the OKR inverter would conduct from a floating input.} 2600 -680 0 0 0.2 0.2 {}
 T {CORE_OK = OKR and EN and Y} 1600 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1660 -300 0 0 {name=MOK1P L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

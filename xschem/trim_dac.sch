@@ -22,6 +22,7 @@ C {ipin.sym} 40 520 0 0 {name=p15 lab=D4_B}
 C {ipin.sym} 40 550 0 0 {name=p16 lab=D5_B}
 C {iopin.sym} 40 580 0 0 {name=p17 lab=OUTA}
 C {iopin.sym} 40 610 0 0 {name=p18 lab=OUTB}
+C {ipin.sym} 40 640 0 0 {name=p19 lab=CMPMODE}
 T {A set bit sinks its units from OUTA. With OUTA on LOADA it raises the trip point of INP - INM.} 300 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=MR W=2.5 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -248,3 +249,24 @@ C {lab_pin.sym} 280 1660 0 0 {name=l98 lab=D5_B}
 C {lab_pin.sym} 320 1690 0 1 {name=l99 lab=T5}
 C {lab_pin.sym} 320 1660 0 1 {name=l100 lab=VSS}
 T {switch, L=0.5 for low leakage} 340 1700 0 0 0.2 0.2 {}
+T {HALF-STEP SHIFT IN COMPARE MODE} 300 1880 0 0 0.3 0.3 {}
+T {One more unit on OUTB while the amplifier compares, so every trial sits half a step below its code} 300 1910 0 0 0.2 0.2 {}
+T {and the search ends on the code nearest the null rather than the one below it} 300 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2000 0 0 {name=MUH W=2 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 320 1970 0 1 {name=l200 lab=TH}
+C {lab_pin.sym} 280 2000 0 0 {name=l201 lab=NG}
+C {lab_pin.sym} 320 2030 0 1 {name=l202 lab=VSS}
+C {lab_pin.sym} 320 2000 0 1 {name=l203 lab=VSS}
+T {a unit like the others} 340 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 860 2000 0 0 {name=MSH W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 880 1970 0 1 {name=l204 lab=OUTB}
+C {lab_pin.sym} 840 2000 0 0 {name=l205 lab=CMPMODE}
+C {lab_pin.sym} 880 2030 0 1 {name=l206 lab=TH}
+C {lab_pin.sym} 880 2000 0 1 {name=l207 lab=VSS}
+T {switch, L=0.5 for low leakage} 900 2040 0 0 0.2 0.2 {}

@@ -47,5 +47,7 @@ B 5 97.5 47.5 102.5 52.5 {name=OUTA dir=inout}
 T {OUTA} 95 44 0 1 0.15 0.15 {}
 B 5 97.5 67.5 102.5 72.5 {name=OUTB dir=inout}
 T {OUTB} 95 64 0 1 0.15 0.15 {}
+B 5 -102.5 87.5 -97.5 92.5 {name=CMPMODE dir=in}
+T {CMPMODE} -95 84 0 0 0.15 0.15 {}
 T {@symname} 0 115 0 0 0.2 0.2 {hcenter=true}
 T {@name} 0 -135 0 0 0.2 0.2 {hcenter=true}

@@ -67,6 +67,7 @@ C {lab_pin.sym} 1100 -490 0 0 {name=l61 lab=D1}
 C {lab_pin.sym} 1100 -470 0 0 {name=l62 lab=D2}
 C {lab_pin.sym} 1100 -450 0 0 {name=l63 lab=D3}
 C {lab_pin.sym} 1100 -430 0 0 {name=l64 lab=D4}
+C {lab_pin.sym} 1100 -410 0 0 {name=l818 lab=CMPMODE}
 C {lab_pin.sym} 1300 -590 0 1 {name=l65 lab=D5}
 C {lab_pin.sym} 1300 -570 0 1 {name=l66 lab=D0_B}
 C {lab_pin.sym} 1300 -550 0 1 {name=l67 lab=D1_B}

@@ -1,0 +1,147 @@
+# Box tempco with the code that the chip's own controller finds at 27 C.
+# The first ngspice run calibrates the chip at 27 C; the second holds that code in the same
+# netlist, with the clock stopped, and steps the temperature. d_cosim allows one transient a
+# process, so the two runs are two processes.
+set script_name tempco
+source [file join [file dirname [info script]] wrdata.tcl]
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![info exists env($name)]} {
+        fail "$name is not set"
+    }
+}
+set root [pwd]
+set dir $env(SIGNOFF_DIR)
+
+proc spit {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# The analog top alone: its blocks come from the signoff netlist, drawn ones extracted.
+proc top_subckt {path} {
+    set keep 0
+    set lines {}
+    foreach line [split [slurp $path] "\n"] {
+        if {[string match -nocase ".subckt watrim_analog *" $line]} {
+            set keep 1
+        }
+        if {$keep} {
+            lappend lines $line
+            if {[string match -nocase ".ends*" $line]} {
+                return [join $lines "\n"]
+            }
+        }
+    }
+    fail "$path has no .subckt watrim_analog"
+}
+
+# Runs one deck and returns its figures as a dict.
+proc run_deck {name text} {
+    global dir
+    spit [file join $dir $name.sp] $text
+    if {[catch {exec ngspice -b [file join $dir $name.sp] > [file join $dir $name.log] 2>@1} message]} {
+        fail "ngspice $name: $message"
+    }
+    set log [slurp [file join $dir $name.log]]
+    if {[regexp -line {^.*(Error|error:).*$} $log line]} {
+        fail "ngspice $name: $line"
+    }
+    set figures {}
+    foreach {all key value} [regexp -all -inline -line {^(\w+)\s+=\s+(\S+)\s*$} $log] {
+        dict set figures $key $value
+    }
+    return $figures
+}
+
+# DECK
+set common [join [list \
+    "* watrim tempco run" \
+    ".include $env(SIGNOFF_HEADER)" \
+    ".include $env(SIGNOFF_NETLIST)" \
+    [string map [list {$ROOT} $root] [slurp spice/watrim_logic.spice]] \
+    [top_subckt build/watrim_analog.spice] \
+    ".param tramp=10u" \
+    [slurp benches/tempco_chip.spice] \
+    [slurp benches/ramp_loads.spice]] "\n"]
+
+# CALIBRATION AT 27 C
+set calibrate [join [list $common \
+    ".param force=0 code=0 clkon=1" \
+    ".control" \
+    "set num_threads=1" \
+    "option temp=27" \
+    "save i(vsrc1) v(ready) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) xana.ina xana.inb" \
+    "tran 100n 120u uic" \
+    "meas tran ready_v find v(ready) at=119u" \
+    "meas tran isrc1 avg i(vsrc1) from=110u to=119u" \
+    "meas tran ina_avg avg xana.ina from=110u to=119u" \
+    "meas tran inb_avg avg xana.inb from=110u to=119u" \
+    "meas tran d0v find v(d0) at=119u" \
+    "meas tran d1v find v(d1) at=119u" \
+    "meas tran d2v find v(d2) at=119u" \
+    "meas tran d3v find v(d3) at=119u" \
+    "meas tran d4v find v(d4) at=119u" \
+    "meas tran d5v find v(d5) at=119u" \
+    "let half = $env(SIGNOFF_VDD)/2" \
+    "let code = (d0v gt half) + 2*(d1v gt half) + 4*(d2v gt half) + 8*(d3v gt half) + 16*(d4v gt half) + 32*(d5v gt half)" \
+    "let offset_27c_mv = 1000*(inb_avg - ina_avg)" \
+    "print code ready_v isrc1 offset_27c_mv" \
+    "quit" \
+    ".endc" \
+    ".end" ""] "\n"]
+set found [run_deck calibrate $calibrate]
+foreach key {code ready_v isrc1 offset_27c_mv} {
+    if {![dict exists $found $key]} {
+        fail "the calibration run printed no $key"
+    }
+}
+if {[dict get $found ready_v] < $env(SIGNOFF_VDD) / 2} {
+    fail "READY is low at the end of the calibration run"
+}
+set code [expr {int(round([dict get $found code]))}]
+
+# TEMPERATURE STEPS WITH THE CODE HELD
+set points {-40 -30 -20 -10 0 10 20 27 35 45 55 65 75 85}
+set count [llength $points]
+set steps [list $common ".param force=1 code=$code clkon=0" ".control" "set num_threads=1" \
+    "save i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc4) i(vsnk1) i(vsnk2)" \
+    "setplot new" "set table = \$curplot" "let temperature = vector($count)"]
+foreach output {isrc1 isrc2 isrc3 isrc4 isnk1 isnk2} {
+    lappend steps "let $output = vector($count)"
+}
+lappend steps "let k = 0" "foreach point $points" "  option temp=\$point" "  tran 100n 30u uic" \
+    "  set run = \$curplot" "  setplot \$table" "  let last = length({\$run}.time) - 1" \
+    "  let temperature\[k\] = \$point"
+foreach output {isrc1 isrc2 isrc3 isrc4 isnk1 isnk2} source {vsrc1 vsrc2 vsrc3 vsrc4 vsnk1 vsnk2} {
+    lappend steps "  let $output\[k\] = {\$run}.i($source)\[last\]"
+}
+lappend steps "  let k = k + 1" "end" "setscale temperature" "set wr_singlescale" "set wr_vecnames" \
+    "wrdata [file join $dir tempco.dat] isrc1 isrc2 isrc3 isrc4 isnk1 isnk2" "quit" ".endc" ".end" ""
+run_deck steps [join $steps "\n"]
+
+# SAME SAMPLE
+# At 27 C the held code must give the calibration run's own current, which it does only when
+# both runs drew the same mismatch.
+lassign [read_table [file join $dir tempco.dat]] names rows
+set held {}
+foreach row $rows {
+    if {[lindex $row 0] == 27} {
+        set held [lindex $row 1]
+    }
+}
+if {$held eq ""} {
+    fail "tempco.dat has no 27 C row"
+}
+set calibrated [dict get $found isrc1]
+set same_sample_pct [expr {100.0 * abs($held - $calibrated) / abs($calibrated)}]
+
+# REPORT
+puts "code = $code"
+puts "offset_27c_mv = [dict get $found offset_27c_mv]"
+puts [format "same_sample_pct = %.4g" $same_sample_pct]
+if {[catch {exec tclsh [file join $root benches tempco_box.tcl]} box]} {
+    fail "box method: $box"
+}
+puts $box

@@ -1,0 +1,49 @@
+* trim_dac alone: code steps of the differential output current
+
+* SUPPLY AND BIAS
+* VG and VCP keep their distance below VDD from the calibrated chip at tt (VG 0.542 V,
+* VCP 0.970 V at 1.8 V). OUTA and OUTB sit at the amplifier's load level.
+vdd vdd 0 {vdd}
+vvg vg 0 {vdd - 1.258}
+vvcp vcp 0 {vdd - 0.830}
+vouta outa 0 0.45
+voutb outb 0 0.45
+vcmp cmpmode 0 0
+
+* CODE
+* A dc sweep of vcode over the integers steps the bits, so one run scans every code.
+vcode code 0 0
+bd0 d0 0 v = {vdd}*(floor((v(code) + 0.5)/1) - 2*floor((v(code) + 0.5)/2))
+bd1 d1 0 v = {vdd}*(floor((v(code) + 0.5)/2) - 2*floor((v(code) + 0.5)/4))
+bd2 d2 0 v = {vdd}*(floor((v(code) + 0.5)/4) - 2*floor((v(code) + 0.5)/8))
+bd3 d3 0 v = {vdd}*(floor((v(code) + 0.5)/8) - 2*floor((v(code) + 0.5)/16))
+bd4 d4 0 v = {vdd}*(floor((v(code) + 0.5)/16) - 2*floor((v(code) + 0.5)/32))
+bd5 d5 0 v = {vdd}*(floor((v(code) + 0.5)/32) - 2*floor((v(code) + 0.5)/64))
+bd0b d0_b 0 v = {vdd} - v(d0)
+bd1b d1_b 0 v = {vdd} - v(d1)
+bd2b d2_b 0 v = {vdd} - v(d2)
+bd3b d3_b 0 v = {vdd} - v(d3)
+bd4b d4_b 0 v = {vdd} - v(d4)
+bd5b d5_b 0 v = {vdd} - v(d5)
+
+* DEVICE UNDER TEST
+xdac vdd 0 vg vcp d0 d1 d2 d3 d4 d5 d0_b d1_b d2_b d3_b d4_b d5_b outa outb cmpmode trim_dac
+
+.control
+set num_threads=1
+dc vcode 0 63 1
+
+* FIGURES
+* The differential current into the block moves by two units per code. Every step is
+* compared with the mean step over the whole scan.
+let idiff = i(vouta) - i(voutb)
+let steps = idiff[1,63] - idiff[0,62]
+let mean_step = (idiff[63] - idiff[0])/63
+let step_error_pct = 100*vecmax(abs(steps/mean_step - 1))
+let unit_na = 1e9*abs(mean_step)/2
+let outa_code0_na = 1e9*i(vouta)[0]
+let outa_code63_na = 1e9*i(vouta)[63]
+print step_error_pct unit_na outa_code0_na outa_code63_na
+quit
+.endc
+.end

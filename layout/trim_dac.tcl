@@ -1,0 +1,264 @@
+# DRAWING PROCEDURES
+# Every coordinate is in um.
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+    rect m2 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc mcon {x1 y1 x2 y2} {
+    rect mcon $x1 $y1 $x2 $y2
+    rect m1 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+}
+
+# Generated cells are cached by their parameters, and the instance origin goes to (x, y).
+proc place {name device params x y} {
+    global cells
+    set key "$device $params"
+    if {![info exists cells($key)]} {
+        set cells($key) [magic::gencell_makecell sky130::$device {*}$params]
+    }
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cells($key) child 0 0 parent ${x}um ${y}um
+    identify $name
+}
+
+# Ports are numbered in the order of the .subckt line, and plain labels get no number.
+proc pin {name layer x1 y1 x2 y2 {port 1}} {
+    global port_index
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    if {$port} {
+        port make [incr port_index]
+    }
+}
+set port_index 0
+
+# Start from the empty cell, because load would read the previous trim_dac.mag and draw over it.
+cellname rename (UNNAMED) trim_dac
+tech unlock *
+
+set unit   {w 2 l 20 nf 1 guard 0 topc 1 botc 0}
+set diode  {w 2 l 5 nf 3 guard 0 topc 1 botc 0}
+set sw_top {w 1 l 0.5 nf 1 guard 0 topc 1 botc 0}
+set sw_bot {w 1 l 0.5 nf 1 guard 0 topc 0 botc 1}
+set mirror {w 2.5 l 8 nf 1 guard 1 topc 0 botc 1}
+set copy   {w 0.7 l 8 nf 1 guard 1 topc 0 botc 1}
+set casc   {w 5 l 1 nf 1 guard 1 topc 0 botc 1}
+
+# The wiring offsets below follow the generated geometry of these sizes. Contact strips sit at
+# +-10.145 in a unit, -7.935, -2.645, 2.645 and 7.935 in a diode triple, +-0.395 in a switch,
+# +-4.145 in a mirror and +-0.645 in a cascode.
+
+# SLOT ORDER
+# The half column runs from the centre outward. Digits are unit groups, H is the half-step
+# unit and D is a diode triple. MU0 sits above the centre and MUH below it, so every other
+# group is mirrored about the centre.
+set half {5 5 4 D 3 5 4 5 2 5 4 5 D 3 5 4 5 1 5 4 5 3 D 5 4 5 2 5 4 5 3 D 4 5 5}
+set column [concat X X [lreverse $half] H D 0 $half X X]
+
+set pitch 3.0
+set track_x {-11.0 -11.8 -12.6 -13.4 -14.2 -15.0 -15.8}   ;# groups 0 to 5, then TH
+set half_y [expr {$pitch * [lsearch $column H]}]
+set top_y [expr {$pitch * ([llength $column] - 1)}]
+set last_y [expr {$top_y - 2 * $pitch}]   ;# highest unit that is not a dummy
+
+# UNIT COLUMN
+array set count {0 0 1 0 2 0 3 0 4 0 5 0 H 0 D 0 X 0}
+set slot 0
+foreach kind $column {
+    set y [expr {$slot * $pitch}]
+    set index $count($kind)
+    incr count($kind)
+
+    if {$kind eq "D"} {
+        place MD$index sky130_fd_pr__nfet_01v8 $diode 0 $y
+        # drains and gates onto one bar
+        rect m1 -8.05 [expr {$y + 0.8}] -7.82 [expr {$y + 1.235}]
+        rect m1 2.53 [expr {$y + 0.8}] 2.76 [expr {$y + 1.235}]
+        rect m1 -8.05 [expr {$y + 1.005}] 7.74 [expr {$y + 1.235}]
+        via1 0 [expr {$y + 1.12}]
+        # sources under the device to the tap
+        rect li -2.73 [expr {$y - 1.55}] -2.56 [expr {$y - 1.1}]
+        rect li 7.85 [expr {$y - 1.55}] 8.02 [expr {$y - 1.1}]
+        rect li -2.73 [expr {$y - 1.55}] 10.85 [expr {$y - 1.37}]
+    } else {
+        set name [expr {$kind eq "H" ? "MUH" : "MU${kind}_$index"}]
+        place $name sky130_fd_pr__nfet_01v8 $unit 0 $y
+        rect li 10.06 [expr {$y - 0.6}] 10.85 [expr {$y + 0.4}]
+        if {$kind eq "X"} {
+            # dummy with every terminal on VSS
+            rect m1 -10.26 [expr {$y + 0.8}] -9.9 [expr {$y + 1.235}]
+            rect m1 9.9 [expr {$y + 0.8}] 10.26 [expr {$y + 1.235}]
+        } else {
+            set x [lindex $track_x [expr {$kind eq "H" ? 6 : $kind}]]
+            rect m1 [expr {$x - 0.18}] [expr {$y - 0.45}] -10.03 [expr {$y - 0.05}]
+            via1 $x [expr {$y - 0.25}]
+            via1 0 [expr {$y + 1.12}]
+        }
+    }
+    incr slot
+}
+
+# substrate taps and VSS rail
+# The drain-side tap carries li only, because the drain jumpers cross it in m1. It also
+# keeps the switches within the latch-up distance of a tap.
+foreach x {10.91 -10.78} {
+    rect psd [expr {$x - 0.21}] -1.5 [expr {$x + 0.21}] [expr {$top_y + 2.2}]
+    rect psc [expr {$x - 0.085}] -1.38 [expr {$x + 0.085}] [expr {$top_y + 2.08}]
+    rect li [expr {$x - 0.115}] -1.46 [expr {$x + 0.115}] [expr {$top_y + 2.16}]
+    mcon [expr {$x - 0.085}] [expr {$top_y + 1.7}] [expr {$x + 0.085}] [expr {$top_y + 1.87}]
+}
+mcon 10.825 -1.3 10.995 [expr {$top_y + 1.3}]
+rect m1 -10.925 [expr {$top_y + 1.64}] 11.055 [expr {$top_y + 1.93}]
+rect m1 10.765 [expr {$top_y + 1.2}] 11.055 [expr {$top_y + 1.93}]
+
+# NG spine down to the reference cascode
+rect m2 -0.2 -3.38 0.2 [expr {$last_y + 1.3}]
+
+# group tracks
+for {set k 0} {$k < 6} {incr k} {
+    set x [lindex $track_x $k]
+    rect m2 [expr {$x - 0.2}] [expr {min(3 * $k + 4.3, 5.5)}] [expr {$x + 0.2}] [expr {$last_y + 0.2}]
+}
+
+# SWITCH PAIRS
+# MSA has its gate contact below and MSB above, so both gate lines leave to the left in m1.
+# T leaves under MSB to its track. Each row sits so that its T line passes between the drain
+# jumpers of two slots.
+set xa -19.0
+set xb -17.4
+proc row_y {k} {expr {3.0 * $k + 5.36}}
+for {set k 0} {$k < 6} {incr k} {
+    set y [row_y $k]
+    place MSA$k sky130_fd_pr__nfet_01v8 $sw_bot $xa [expr {$y - 0.155}]
+    place MSB$k sky130_fd_pr__nfet_01v8 $sw_top $xb [expr {$y + 0.155}]
+
+    rect m1 [expr {$xa + 0.28}] [expr {$y - 0.2}] [expr {$xb - 0.28}] [expr {$y + 0.2}]
+    rect m1 [expr {$xb - 0.51}] [expr {$y - 1.06}] [expr {$xb - 0.28}] [expr {$y - 0.4}]
+    set x [lindex $track_x $k]
+    rect m1 [expr {$xb - 0.51}] [expr {$y - 1.06}] [expr {$x + 0.18}] [expr {$y - 0.66}]
+    via1 $x [expr {$y - 0.86}]
+
+    via1 [expr {$xa - 0.395}] $y
+    via1 [expr {$xb + 0.395}] $y
+
+    rect m1 -29.5 [expr {$y - 0.89}] [expr {$xa + 0.23}] [expr {$y - 0.66}]
+    rect m1 -29.5 [expr {$y + 0.66}] [expr {$xb + 0.23}] [expr {$y + 0.89}]
+}
+
+# HALF-STEP SWITCH
+# MSH takes the B place of a seventh row and has no partner. Both output spines reach this
+# row, and a bare via pad on OUTA mirrors the MSH drain via.
+set y [row_y 6]
+set x [lindex $track_x 6]
+place MSH sky130_fd_pr__nfet_01v8 $sw_top $xb [expr {$y + 0.155}]
+rect m1 [expr {$xb - 0.51}] [expr {$y - 1.06}] [expr {$xb - 0.28}] [expr {$y - 0.4}]
+rect m1 [expr {$xb - 0.51}] [expr {$y - 1.06}] [expr {$x + 0.18}] [expr {$y - 0.66}]
+via1 $x [expr {$y - 0.86}]
+rect m2 [expr {$x - 0.2}] [expr {$y - 1.06}] [expr {$x + 0.2}] [expr {$half_y + 0.2}]
+via1 [expr {$xa - 0.395}] $y
+via1 [expr {$xb + 0.395}] $y
+rect m1 -29.5 [expr {$y + 0.66}] [expr {$xb + 0.23}] [expr {$y + 0.89}]
+
+# PMOS COPIES
+# Cascodes sit in one row and mirrors in the row below. The A and B copies are mirrored about
+# the switch column, so OUTA and OUTB see the same wiring.
+set yc -5.5
+set ym -12.5
+set ya -13.4
+set xm 0.645
+set xca [expr {$xa - 1.04}]
+set xcb [expr {$xb + 1.04}]
+set xra -23.5
+set xrb -12.9
+
+place MRC sky130_fd_pr__pfet_01v8_lvt $casc $xm $yc
+place MRCA sky130_fd_pr__pfet_01v8_lvt $casc $xca $yc
+place MRCB sky130_fd_pr__pfet_01v8_lvt $casc $xcb $yc
+place MR sky130_fd_pr__pfet_01v8 $mirror $xm $ym
+place MRA sky130_fd_pr__pfet_01v8 $copy $xra $ya
+place MRB sky130_fd_pr__pfet_01v8 $copy $xrb $ya
+
+# one well for each pair of rings that sit too close for two
+rect nwell [expr {$xca - 1.48}] [expr {$yc - 3.42}] [expr {$xcb + 1.48}] [expr {$yc + 3.42}]
+rect nwell [expr {$xra - 4.98}] [expr {$ya - 1.27}] [expr {$xrb + 4.98}] [expr {$ya + 1.27}]
+
+# cascode drains
+via1 0 -3.2
+via1 [expr {$xa - 0.395}] -3.2
+via1 [expr {$xb + 0.395}] -3.2
+set out_top [expr {[row_y 6] + 0.18}]
+rect m2 [expr {$xa - 0.595}] -3.38 [expr {$xa - 0.195}] $out_top
+rect m2 [expr {$xb + 0.195}] -3.38 [expr {$xb + 0.595}] $out_top
+
+# mirror drains to cascode sources
+foreach {xd yd xs} [list [expr {$xm - 4.145}] [expr {$ym + 0.2}] [expr {$xm + 0.645}] \
+                        [expr {$xra + 4.145}] [expr {$ya + 0.18}] [expr {$xca - 0.645}] \
+                        [expr {$xrb - 4.145}] [expr {$ya + 0.18}] [expr {$xcb + 0.645}]] {
+    via1 $xd $yd
+    via1 $xs -7.4
+    rect m2 [expr {$xd - 0.2}] $yd [expr {$xd + 0.2}] -9.4
+    rect m2 [expr {min($xd, $xs) - 0.2}] -9.8 [expr {max($xd, $xs) + 0.2}] -9.4
+    rect m2 [expr {$xs - 0.2}] -9.8 [expr {$xs + 0.2}] -7.4
+}
+
+# mirror sources to their rings
+foreach {xs yt} [list [expr {$xm + 4.145}] [expr {$ym + 1.905}] \
+                     [expr {$xra - 4.145}] [expr {$ya + 1.005}] \
+                     [expr {$xrb + 4.145}] [expr {$ya + 1.005}]] {
+    rect m1 [expr {$xs - 0.115}] [expr {$yt - 0.6}] [expr {$xs + 0.115}] [expr {$yt + 0.145}]
+    mcon [expr {$xs - 0.085}] [expr {$yt - 0.085}] [expr {$xs + 0.085}] [expr {$yt + 0.085}]
+}
+
+# gate lines
+rect m1 [expr {$xca - 0.48}] [expr {$yc - 2.755}] [expr {$xm + 0.48}] [expr {$yc - 2.525}]
+rect m1 [expr {$xra - 3.98}] [expr {$ym - 1.505}] [expr {$xm + 3.98}] [expr {$ym - 1.275}]
+
+# VDD along the lower edge of every ring
+foreach x [list $xm $xca $xcb] {
+    mcon [expr {$x - 0.7}] [expr {$yc - 3.24}] [expr {$x + 0.7}] [expr {$yc - 3.07}]
+}
+foreach {x y} [list $xm $ym $xra $ya $xrb $ya] {
+    set yb [expr {$y - ($y == $ym ? 1.99 : 1.09)}]
+    mcon [expr {$x - 4.2}] $yb [expr {$x + 4.2}] [expr {$yb + 0.17}]
+}
+rect m1 -29.1 [expr {$yc - 3.30}] [expr {$xm + 1.4}] [expr {$yc - 3.01}]
+rect m1 -29.1 [expr {$ym - 2.05}] [expr {$xm + 4.9}] [expr {$ym - 1.76}]
+rect m1 -29.1 [expr {$ym - 2.05}] -28.8 [expr {$yc - 3.01}]
+
+# LABELS
+pin VDD m1 -29.1 [expr {$ym - 2.05}] -28.8 [expr {$ym - 1.76}]
+pin VSS m1 10.765 -1.36 11.055 -1.0
+pin VG m1 [expr {$xra - 3.98}] [expr {$ym - 1.505}] [expr {$xra - 3.6}] [expr {$ym - 1.275}]
+pin VCP m1 [expr {$xca - 0.48}] [expr {$yc - 2.755}] [expr {$xca - 0.2}] [expr {$yc - 2.525}]
+for {set k 0} {$k < 6} {incr k} {
+    set y [row_y $k]
+    pin D$k m1 -29.5 [expr {$y - 0.89}] -29.2 [expr {$y - 0.66}]
+}
+for {set k 0} {$k < 6} {incr k} {
+    set y [row_y $k]
+    pin D${k}_B m1 -29.5 [expr {$y + 0.66}] -29.2 [expr {$y + 0.89}]
+}
+pin OUTA m2 [expr {$xa - 0.595}] [expr {$out_top - 0.4}] [expr {$xa - 0.195}] $out_top
+pin OUTB m2 [expr {$xb + 0.195}] [expr {$out_top - 0.4}] [expr {$xb + 0.595}] $out_top
+pin CMPMODE m1 -29.5 [expr {[row_y 6] + 0.66}] -29.2 [expr {[row_y 6] + 0.89}]
+
+pin NG m2 -0.2 $last_y 0.2 [expr {$last_y + 0.4}] 0
+for {set k 0} {$k < 6} {incr k} {
+    set x [lindex $track_x $k]
+    pin T$k m2 [expr {$x - 0.2}] [expr {$last_y - 0.2}] [expr {$x + 0.2}] [expr {$last_y + 0.2}] 0
+}
+set x [lindex $track_x 6]
+pin TH m2 [expr {$x - 0.2}] [expr {$half_y - 0.2}] [expr {$x + 0.2}] [expr {$half_y + 0.2}] 0
+
+# WRITE
+select top cell
+writeall force
+gds write trim_dac
+quit -noprompt

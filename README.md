@@ -2,7 +2,7 @@
 
 watrim is a self-calibrating 10 uA bias generator for the receive chain of a SKY130 radio transceiver. A current-mode bandgap with split resistor dividers makes one reference current, a two-stage error amplifier holds the core's taps equal, and a 6-bit trim DAC on the amplifier's first-stage load removes the amplifier's offset at every enable. The current is copied to four cascoded PMOS sources (LNA, mixer, filter, ADC) and two cascoded NMOS sinks. The supply is 1.62 to 1.98 V and the temperature -40 to 85 C.
 
-At enable a SystemVerilog controller opens the loop, ties the amplifier's inputs together, takes the Miller capacitor out and runs a successive-approximation search at four clocks per bit against the transistors. It closes the loop on that code for four clocks, so that VG follows the corrected current, and then runs a 3-bit search over the eight codes around the first result before it closes the loop for good and raises READY.
+At enable a SystemVerilog controller opens the loop, ties the amplifier's inputs together, takes the Miller capacitor out and runs a successive-approximation search at five clocks per bit (one with the first stage equalised, four to decide) against the transistors. A PMOS pair compares the amplifier's output with the held VG, and one extra DAC unit on OUTB during the comparison puts each trial half a step low, so the search ends on the code nearest the loop's null. The controller closes the loop on that code for three clocks, so that VG follows the corrected current, and then runs a 3-bit search over the eight codes around the first result before it closes the loop for good and raises READY.
 
 ## Block diagram
 
@@ -99,4 +99,14 @@ CI runs `.ci/run`, which installs what the build uses and calls `make test`. On 
 
 ## Layout
 
-Nothing is drawn yet. The core, the amplifier and the trim DAC are to be drawn in Magic Tcl and signed off from their extraction; until then every figure above comes from the schematic, and the open items are listed in signoff/pending.
+The core, the amplifier and the trim DAC are drawn in Magic by one Tcl script each under layout/, placing the kit's own device generators and fixed PNP cells. `make layout` writes their .mag and GDS into build/layout/. Each has its own analog configuration (signoff/bg_core.toml, signoff/err_amp.toml, signoff/trim_dac.toml) with DRC in KLayout and Magic, netgen LVS, a capacitance-only extraction and one row on the block alone, and signoff/watrim.toml simulates the chip with the three extractions in place of their schematics. The stab_schematic bench keeps the loop on the schematic netlists of every block.
+
+| block | placement | area | wiring | own row (extracted, worst corner) |
+|---|---|---|---|---|
+| bg_core | 5 x 5 PNP array, Q1 central, Q2 around it, dummy ring; R1 and the four R2 strings in one interdigitated row of 56 units with dummy ends; M1 and M2 as one ABBA device, cascodes beside | 20501 um2 | 515 fF | branch current 8.77 uA (8 to 13 uA), ss_cold |
+| err_amp | input pair ABBA in its own n-well on CS; loads ABBAAB beside M6 in one row; 53 x 53 um MIM beside | 8734 um2 | 687 fF | input offset -0.30 mV (within +-1 mV), ss_cold |
+| trim_dac | one column of 63 unit sinks, the diodes and the half-step unit, every group mirrored about the centre, dummies at both ends; switches beside | 9982 um2 | 505 fF | step error 0.24% (2%), ff_hot |
+
+Areas, wiring capacitance and the block rows come from `signoff run` of each analog configuration. The pictures in doc/layout/ are drawn from the GDS by doc/layout/layout_png.py (KLayout's Python module).
+
+A layout fault is planted by tests/faults/q2_emitter_open.patch, which leaves one Q2 emitter off the E2 ring; the bg_core configuration's LVS catches it.
