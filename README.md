@@ -86,13 +86,16 @@ The model, the controller's bench and flow, and the layout are not built yet; th
 
 ## Build and test
 
-The project needs the chip machine image's tools: ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, tclsh with tcllib, and **signoff**, the sign-off command. `signoff` judges every row of the specification over corners and mismatch and prints a verdict on its last line. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, and `SIGNOFF FAIL` fails the build.
+The project needs the chip machine image's tools: ngspice 45 with d_cosim, xschem, Verilator, Magic, Netgen, KLayout, tclsh with tcllib, and **signoff**, the sign-off command. `signoff` judges every row of the specification over corners and mismatch and prints a verdict on its last line. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, and `SIGNOFF FAIL` fails the build.
 
 | command | does |
 |---|---|
 | `make` | netlists every schematic into build/ and builds the controller's Verilator library for d_cosim |
 | `make sim` | runs the whole circuit at tt and prints the six outputs, the code and READY |
 | `make tcltest` | runs the tcltest suites of the measurement scripts |
+| `make layout` | draws bg_core, err_amp and trim_dac in Magic and writes their .mag and GDS into build/layout/ (part of `make`) |
+| `make crossings` | runs each block's shortest bench at the eight crossings of doc/crossings.md (outside CI) |
+| `make tempco-mismatch` | runs the tempco bench over 30 mismatch samples at tt, ss_cold and ff_hot (outside CI) |
 | `make test` | the test command: builds, runs the tcltest suites, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 CI runs `.ci/run`, which installs what the build uses and calls `make test`. On a clean clone with an empty HOME it took 1219 s (20 minutes) on an 8-core machine, nearly all of it in `signoff run`.
