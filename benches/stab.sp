@@ -11,7 +11,7 @@ xtie 0 0 vdd vdd hi lo sky130_fd_sc_hd__conb_1
 xcore vdd 0 hi vg vcp ina inb a bg_core
 xptat vdd 0 hi vpt ptat_bias
 xamp vdd 0 hi ainb ina aout vpt vg loada loadb lo hi lo hi err_amp
-xdac vdd 0 vg vcp lo lo lo lo lo hi hi hi hi hi hi lo loada loadb cmpmode trim_dac
+xdac vdd 0 vg vcp lo lo lo lo lo hi hi hi hi hi hi lo loada loadb lo trim_dac
 xsu vdd 0 hi hi vg vpt a ina core_ok startup
 xcal vdd 0 ina inb ainb hi lo hi lo aout vgx cmp cal_sw
 xcas vdd 0 vg vcp vcn cas_bias
@@ -32,7 +32,7 @@ vsnk2 snk2 0 {vdd/2+0.1}
 * vprobe carries the loop from the switch (vgx) to the gates (vg); iprobe injects at vgx.
 vprobe vgx vg dc 0 ac 0
 iprobe 0 vgx dc 0 ac 0
-.nodeset v(xsu.x)={vdd} v(xsu.y)={vdd} v(vg)={vdd-1.28} v(vpt)={vdd-0.6} v(vcp)={vdd-1.0} v(ina)=0.47 v(inb)=0.47 v(xcore.a)=0.72 v(xcore.b)=0.72
+.nodeset v(xsu.x)={vdd} v(xsu.y)={vdd} v(vg)={vdd-1.28} v(vpt)={vdd-0.6} v(vcp)={vdd-1.0} v(ina)=0.47 v(inb)=0.47 v(a)=0.72
 
 .control
 set num_threads=1
@@ -54,7 +54,20 @@ let loopph = 180 / pi * cph(loop)
 meas ac dc_gain_db find loopdb at=100
 meas ac ugf_hz when loopdb=0
 meas ac phase_at_ugf find loopph when loopdb=0
+* The margin is the distance from -180 degrees, taken in (-180, 180].
 let pm_deg = 180 + phase_at_ugf
-print dc_gain_db ugf_hz pm_deg
+while pm_deg gt 180
+  let pm_deg = pm_deg - 360
+end
+while pm_deg le -180
+  let pm_deg = pm_deg + 360
+end
+* Under 40 dB of loop gain at 100 Hz the operating point is not the loop's own: no margin is printed.
+if dc_gain_db lt 40
+  print dc_gain_db ugf_hz
+  echo stab: loop gain at 100 Hz under 40 dB, the operating point is not the loop's own
+else
+  print dc_gain_db ugf_hz pm_deg
+end
 .endc
 .end

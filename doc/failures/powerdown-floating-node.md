@@ -12,7 +12,7 @@ Fix: MXBOFF (pfet_01v8 W=0.42 L=1, the size of the Y inverter's pfet) pulls XB t
 
 Supply current with EN low, pd_current bench, schematic. At ff, 85 C the current that is left is the off-state leakage of five W=0.84 L=0.15 inverter pfets whose outputs are low with EN low (MI2P, MP3P, MHIP and MOK3P in the start-up, MRP3 in cal_sw), about 37 nA each.
 
-We checked every gate node of the chip 100 us after the ramp with EN low at the three corners. Two more sit away from the rails, and neither is floating:
+The operating points of every gate node of the chip, printed 100 us after the ramp with EN low at the three corners, put all but two more at a rail, and neither of the two floats:
 
 - A3 (0.36 to 0.47 V) is held by the replica PNP Q3 at the off-state leakage of MQB and MQH. The device that it gates, MCB, has its tail MCT off.
 - NCD (0.20 to 0.38 V) is held by the diode MCLA at the leakage of the comparator tail. MCLB, which it gates, has X held at ground by MXOFF, so it carries no current.
