@@ -16,13 +16,13 @@ C {iopin.sym} -300 -230 0 0 {name=p8 lab=INA}
 C {opin.sym} -300 -200 0 0 {name=p9 lab=CORE_OK}
 T {Q1 CURRENT AGAINST A PTAT REFERENCE (X)} 0 -700 0 0 0.3 0.3 {}
 T {X is high once Q1 carries more than a fixed share of its own PTAT current: the node A emitter is compared} 0 -670 0 0 0.2 0.2 {}
-T {with a small replica PNP fed from ptat_bias. Both sides are PTAT, so the release lands near 70% of the core current at every corner.} 0 -650 0 0 0.2 0.2 {}
+T {with a small replica PNP fed from ptat_bias. Both sides are PTAT, so the release follows the core current: 68% of nominal at tt.} 0 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} 60 -540 0 0 {name=Q3 model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
 C {lab_pin.sym} 80 -570 0 1 {name=l10 lab=A3}
 C {lab_pin.sym} 40 -540 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 80 -510 0 1 {name=l12 lab=VSS}
 T {small unit: the same VEB as Q1 at about 1/63 of its current} 100 -590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -620 0 0 {name=MQB L=2 W=1.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -620 0 0 {name=MQB L=2 W=1.1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -30,8 +30,8 @@ C {lab_pin.sym} 280 -650 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 280 -590 0 1 {name=l14 lab=A3}
 C {lab_pin.sym} 240 -620 0 0 {name=l15 lab=VPT}
 C {lab_pin.sym} 280 -620 0 1 {name=l16 lab=VDD}
-T {1 ptat unit keeps CORE_OK once released} 300 -650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -620 0 0 {name=MQH[3:0] L=2 W=1.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {1 unit (W=1.1, 1/45 of a ptat_bias device) keeps CORE_OK once released} 300 -650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -620 0 0 {name=MQH[3:0] L=2 W=1.1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 480 -530 0 1 {name=l21 lab=NQH}
 C {lab_pin.sym} 480 -470 0 1 {name=l22 lab=A3}
 C {lab_pin.sym} 440 -500 0 0 {name=l23 lab=OKR}
 C {lab_pin.sym} 480 -500 0 1 {name=l24 lab=VDD}
-T {4 more units while CORE_OK is low: release near 70%. The 5:1 hysteresis (30 mV at node A at -40 C) outweighs the kick's own pull on node A} 500 -650 0 0 0.2 0.2 {}
+T {4 more units while CORE_OK is low. W=1.1 centres the release, 57 to 86% of nominal over the corners and crossings, in the 50 to 90% window. The 5:1 hysteresis (30 mV at node A at -40 C) outweighs the kick's own pull on node A} 500 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 -660 0 0 {name=MCT[3:0] L=2 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
