@@ -111,15 +111,35 @@ set steps [list $common ".param force=1 code=$code clkon=0" ".control" "set num_
 foreach output {isrc1 isrc2 isrc3 isrc4 isnk1 isnk2} {
     lappend steps "let $output = vector($count)"
 }
+# Each point powers up from zero with the code held. Where the output still moves by more than
+# 0.01% over the last 5 us of a 30 us window (slow samples at ss), that point is run again over
+# 100 us; a point that has not settled even then fails the bench.
+lappend steps "let drift = vector($count)" "let windows_long = 0"
 lappend steps "let k = 0" "foreach point $points" "  option temp=\$point" "  tran 100n 30u uic" \
+    "  meas tran early find i(vsrc1) at=25u" "  meas tran late find i(vsrc1) at=29.9u" \
+    "  let span = 30" \
+    "  if abs(late - early) gt 1e-4 * abs(late)" "    tran 100n 100u uic" \
+    "    meas tran early find i(vsrc1) at=95u" "    meas tran late find i(vsrc1) at=99.9u" \
+    "    let span = 100" "  end" \
     "  set run = \$curplot" "  setplot \$table" "  let last = length({\$run}.time) - 1" \
+    "  let drift\[k\] = abs({\$run}.late - {\$run}.early) / abs({\$run}.late)" \
+    "  let windows_long = windows_long + ({\$run}.span gt 50)" \
     "  let temperature\[k\] = \$point"
 foreach output {isrc1 isrc2 isrc3 isrc4 isnk1 isnk2} source {vsrc1 vsrc2 vsrc3 vsrc4 vsnk1 vsnk2} {
     lappend steps "  let $output\[k\] = {\$run}.i($source)\[last\]"
 }
-lappend steps "  let k = k + 1" "end" "setscale temperature" "set wr_singlescale" "set wr_vecnames" \
+lappend steps "  let k = k + 1" "end" "let drift_max = vecmax(drift)" \
+    "print drift_max windows_long" "setscale temperature" "set wr_singlescale" "set wr_vecnames" \
     "wrdata [file join $dir tempco.dat] isrc1 isrc2 isrc3 isrc4 isnk1 isnk2" "quit" ".endc" ".end" ""
-run_deck steps [join $steps "\n"]
+set settled [run_deck steps [join $steps "\n"]]
+foreach key {drift_max windows_long} {
+    if {![dict exists $settled $key]} {
+        fail "the temperature steps printed no $key"
+    }
+}
+if {[dict get $settled drift_max] > 1e-4} {
+    fail "the output still moved by [dict get $settled drift_max] of itself over the last 5 us of a 100 us step"
+}
 
 # SAME SAMPLE
 # At 27 C the held code must give the calibration run's own current, which it does only when
@@ -141,6 +161,7 @@ set same_sample_pct [expr {100.0 * abs($held - $calibrated) / abs($calibrated)}]
 puts "code = $code"
 puts "offset_27c_mv = [dict get $found offset_27c_mv]"
 puts [format "same_sample_pct = %.4g" $same_sample_pct]
+puts "windows_long = [expr {int(round([dict get $settled windows_long]))}]"
 if {[catch {exec tclsh [file join $root benches tempco_box.tcl]} box]} {
     fail "box method: $box"
 }

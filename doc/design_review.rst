@@ -58,7 +58,7 @@ First review of the plan
    * - 8
      - Below half the nominal current the amplifier input is under 1 mV, so an offset of the wrong sign drives the core back to zero
      - high
-     - The start-up releases only once Q1 carries a fixed share of its PTAT current, 64% to 84% of nominal at the three corners (release bench, schematic)
+     - The start-up releases only once Q1 carries a fixed share of its PTAT current, 59% to 80% of nominal at the three corners (release bench, core, amplifier and DAC extracted)
      - startup rows; project row startup_mismatch (30 samples at tt and ss_cold, 10 us ramp)
    * - 9
      - ff, 85 C: 20 nA of start-up current on the held VG moves it 40 to 110 mV over the hold
@@ -96,7 +96,7 @@ Second review of the plan
    * - 2
      - A release at 88% of nominal leaves a part with -10 mV offset below the release (the start-up never lets go); a release at 50% at -40 C lets a -3.5 mV part chatter
      - high
-     - The release now compares Q1's current with a PTAT reference and lands at 64% (ff, 85 C), 73% (tt) and 84% (ss, -40 C) of nominal, with 5:1 hysteresis. The plan's 50% to 90% holds; the 60% to 75% suggested here does not at ss, -40 C. The start-up kicks through the amplifier's input, so an offset of either sign only delays the release, and both signs of a 3 sigma offset reach READY at every corner.
+     - The release now compares Q1's current with a PTAT reference and lands at 59% (ff, 85 C), 68% (tt) and 80% (ss, -40 C) of nominal, with 5:1 hysteresis. The plan's 50% to 90% holds; the 60% to 75% suggested here does not at ss, -40 C. The start-up kicks through the amplifier's input, so an offset of either sign only delays the release, and both signs of a 3 sigma offset reach READY at every corner.
      - project rows startup_release_window, offset_forced_ready and startup_mismatch
 
 Review of the first cut
@@ -155,8 +155,8 @@ amplifier and DAC extracted) for the final figure.
    * - 18
      - The start-up releases at 89.4% of nominal at ff, -40 C, 1.62 V, against the plan's 90%
      - medium
-     - Kept as a row at that crossing: 89.2%
-     - project row startup_release_ff_cold
+     - Kept as a row at that crossing. ``make crossings`` then ran it at every crossing and found 90.9% at fs, -40 C, 1.62 V. All five reference units of the release comparator went from W=1.4 to 1.1, which keeps the 5:1 hysteresis and centres the release in the window: 57% (ss, 85 C, 1.62 V) to 86% (fs, -40 C, 1.62 V) over the corners and crossings; the row gives 84.1% at ff, -40 C, 1.62 V. Details in doc/failures.
+     - project row startup_release_ff_cold; doc/crossings.md
    * - 21
      - The sign-off run's CPU time grows past the 30 minutes that CI aims at
      - medium
