@@ -111,13 +111,14 @@ set steps [list $common ".param force=1 code=$code clkon=0" ".control" "set num_
 foreach output {isrc1 isrc2 isrc3 isrc4 isnk1 isnk2} {
     lappend steps "let $output = vector($count)"
 }
-# Each point powers up from zero with the code held. Where the output still moves by more than
-# 0.01% over the last 5 us of a 30 us window (slow samples at ss), that point is run again over
+# Each point powers up from zero with the code held: the supply ramps over 10 us, EN rises at
+# 10 us and the output is within 0.001% by 30 us at tt. Where the output still moves by more than
+# 0.01% over the last 5 us of a 40 us window (slow samples at ss), that point is run again over
 # 100 us; a point that has not settled even then fails the bench.
 lappend steps "let drift = vector($count)" "let windows_long = 0"
-lappend steps "let k = 0" "foreach point $points" "  option temp=\$point" "  tran 100n 30u uic" \
-    "  meas tran early find i(vsrc1) at=25u" "  meas tran late find i(vsrc1) at=29.9u" \
-    "  let span = 30" \
+lappend steps "let k = 0" "foreach point $points" "  option temp=\$point" "  tran 100n 40u uic" \
+    "  meas tran early find i(vsrc1) at=35u" "  meas tran late find i(vsrc1) at=39.9u" \
+    "  let span = 40" \
     "  if abs(late - early) gt 1e-4 * abs(late)" "    tran 100n 100u uic" \
     "    meas tran early find i(vsrc1) at=95u" "    meas tran late find i(vsrc1) at=99.9u" \
     "    let span = 100" "  end" \
