@@ -40,34 +40,58 @@ At enable a SystemVerilog controller opens the loop, ties the amplifier's inputs
 
 ## Results
 
-Every figure below is the worst over the corners (tt 1.8 V 27 C; ss 1.62 V -40 C with high resistors; ff 1.98 V 85 C with low resistors) and, where a row has samples, over 30 fixed-seed mismatch samples. All of them come from `signoff run signoff/watrim.toml`, simulated from the schematic netlists with estimated wire loads (no layout is drawn yet).
+Two runs give the figures below, both of commit 32fd316 on an 8-core machine:
 
-| row | limit | figure | where |
+- **extracted**: `make test`, that is `signoff run signoff/watrim.toml`. bg_core, err_amp and trim_dac are simulated from their capacitance-only extractions, every other block from its schematic netlist with estimated wire loads. signoff labels these rows "met on the schematic", because not every block is drawn. The phase_margin_schematic row simulates the loop from the schematic netlists in this run too.
+- **schematic**: `signoff sim signoff/watrim.toml` with every bench and `--schematic`, every block from its schematic netlist with estimated wire loads.
+
+Each figure is the worst over the corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C, high resistors; ff_hot: ff, 1.98 V, 85 C, low resistors) and, where a row has samples, over 30 fixed-seed mismatch samples; the corner or sample that gave it follows the figure.
+
+| row | limit | schematic | extracted |
 |---|---|---|---|
-| function_tt, worst output after calibration | 2% | 0.96% | tt |
-| function_corners | 25% | 15.1% | ff_hot |
-| settling, EN to every output within 1% | 80 us | 71.3 us | ss_cold, 200 us ramp |
-| offset_residual | 1.5 mV | 0.89 mV | tt, sample 17 |
-| offset_residual_stretch | 0.75 mV | 0.89 mV, missed | tt, sample 17 |
-| offset_before (reported) | none | -7.6 to 5.5 mV | 90 samples |
-| accuracy_untrimmed (stretch) | 10% | 27.1%, missed | ff_hot, sample 29 |
-| tempco, box method, code held | 120 ppm/C | 68.3 ppm/C | ss_cold |
-| sigma_src1 to sigma_src4 | 1.5% | 0.92% | ff_hot, 27 C |
-| sigma_snk1, sigma_snk2 | 1.5% | 0.96% | ss_cold, 27 C |
-| line_compliance | 1% | 0.21% | ss_cold |
-| supply_current | 100 uA | 47.5 uA | tt |
-| phase_margin, start-up attached | 50 deg | 85.3 deg | ss_cold |
-| startup_time | 20 us | 1.9 us | ss_cold, 10 us ramp |
-| startup_release | 20 nA | 0.007 nA | ff_hot |
-| tempco_mismatch (project row) | 120 ppm/C | 115 ppm/C | tt, sample 5 |
-| startup_mismatch (project row) | 20 us | 2.2 us | ss_cold, sample 17 |
-| vg_droop over the hold (project row) | 1 mV | 0.24 mV | ss_cold |
-| dac_span (project row) | 20 mV | 23.7 mV | ff_hot |
-| dac_step (project row) | 1.0 mV | 0.88 mV | ss_cold |
-| startup_release_window (project row) | 50% to 90% | 64% to 84% | ff_hot, ss_cold |
-| offset_forced_residual, +-10.5 mV forced (project row) | 1.5 mV | 0.85 mV | ss_cold, +10.5 mV |
+| function_tt, worst output after calibration | 2% | 0.36%, tt | 0.64%, tt |
+| function_corners | 25% | 16.7%, ff_hot | 15.5%, ff_hot |
+| settling, EN to every output within 1% | 80 us | 75.3 us, ss_cold, 200 us ramp | 75.3 us, ss_cold, 200 us ramp |
+| offset_residual | 1.5 mV | 0.67 mV, ss_cold sample 28 | 0.76 mV, ss_cold sample 29 |
+| offset_residual_stretch | 0.75 mV | 0.67 mV, met | 0.76 mV, missed, ss_cold sample 29 |
+| offset_before (reported) | none | -7.6 to 5.5 mV over 90 samples | -6.4 to 5.3 mV over 90 samples |
+| accuracy_untrimmed (stretch) | 10% | 26.0%, missed, ff_hot sample 20 | 24.5%, missed, ff_hot sample 18 |
+| tempco, box method, code found at 27 C held | 120 ppm/C | 60.2 ppm/C, ff_hot | 71.4 ppm/C, ff_hot |
+| sigma_src1 to sigma_src4 | 1.5% | 0.76%, src3, ff_hot | 0.93%, src3, tt |
+| sigma_snk1, sigma_snk2 | 1.5% | 0.87%, snk2, ss_cold | 0.92%, snk2, tt |
+| line_compliance | 1% | 0.21%, ss_cold | 0.22%, ff_hot |
+| supply_current | 100 uA | 47.9 uA, tt | 47.7 uA, tt |
+| phase_margin, start-up attached | 50 deg | 84.9 deg, ss_cold | 84.4 deg, ss_cold |
+| phase_margin_schematic (project row) | 50 deg | 84.9 deg, ss_cold | 84.9 deg, ss_cold (schematic netlists) |
+| startup_time | 20 us | 1.9 us, ss_cold, 10 us ramp | 2.0 us, ss_cold, 10 us ramp |
+| startup_release | 20 nA | 0.007 nA, ff_hot | 0.007 nA, ff_hot |
+| tempco_mismatch (project row) | 120 ppm/C | 91.0 ppm/C, tt sample 7 | 101.4 ppm/C, tt sample 10 |
+| tempco_same_sample (project row) | 0.1% | 0.00005%, tt sample 4 | 0.00005%, tt sample 22 |
+| startup_mismatch (project row) | 20 us | 2.2 us, ss_cold sample 17 | 2.5 us, ss_cold sample 30 |
+| vg_droop over the hold (project row) | 1 mV | 0.24 mV, ss_cold | 0.23 mV, ss_cold |
+| dac_span (project row) | at least 20 mV | 23.7 mV, ff_hot | 24.0 mV, ff_hot |
+| dac_step (project row) | 1.0 mV | 0.88 mV, ss_cold | 0.89 mV, ss_cold |
+| startup_release_window (project row) | 50% to 90% | 58.6% ff_hot to 79.5% ss_cold | 58.8% ff_hot to 79.5% ss_cold |
+| startup_release_ff_cold (project row) | 50% to 90% | 84.7%, ff, -40 C, 1.62 V | 84.1%, ff, -40 C, 1.62 V |
+| offset_forced_residual, +-10.5 mV forced (project row) | 1.5 mV | 0.36 mV, tt, -10.5 mV | 0.35 mV, tt, -10.5 mV |
+| offset_forced_ready (project row) | READY, both signs | met at every corner | met at every corner |
+| code_error_steps (project row) | 1 step | 1, tt, -10.5 mV | 0 at every corner |
+| pd_current, EN low (project row) | 0.5 uA | 0.20 uA, ff_hot | 0.20 uA, ff_hot |
+| supply_step_pct, 100 mV in 10 ns (stretch project row) | 10% | 91.0%, missed, ss_cold | 93.6%, missed, ss_cold |
 
-The model, the controller's bench and flow, and the layout are not built yet; their rows are open in signoff/pending and print as not measured.
+The extracted run ends `SIGNOFF OPEN`: 29 of 36 spec items pass, the fault is caught, and the seven open items are the rows of the parts not built yet. The three block configurations end `SIGNOFF PASS`.
+
+**Tempco over mismatch at three corners.** `make tempco-mismatch` ran the tempco bench over the 30 mismatch samples at tt, ss_cold and ff_hot, extracted as in the sign-off run, at commit 32fd316 (1892 s on 8 cores). Against 120 ppm/C:
+
+| corner | least | greatest | over 120 ppm/C | same sample, largest difference at 27 C | points run again over 100 us |
+|---|---|---|---|---|---|
+| tt | 54.6 ppm/C | 101.4 ppm/C, sample 10 | none | 0.00005% | none |
+| ss_cold | 57.1 ppm/C | 128.3 ppm/C, sample 10, missed | sample 10 (the next is 115.4, sample 22) | 0.0001% | 206 of 420, in 15 samples |
+| ff_hot | 57.3 ppm/C | 108.3 ppm/C, sample 25 | none | 0.00004% | none |
+
+The miss at ss_cold is listed in signoff/pending; its cause (the amplifier's offset less the held trim drifts per sample) and the attempts at it are in doc/failures. The sign-off run keeps the tempco_mismatch row at tt.
+
+The Verilog-A model with its yield run, the controller's self-checking bench, its reset test and its flow are not built yet; their rows are open in signoff/pending and print as not measured.
 
 ## Ports and operating conditions
 
@@ -98,7 +122,26 @@ The project needs the chip machine image's tools: ngspice 45 with d_cosim, xsche
 | `make tempco-mismatch` | runs the tempco bench over 30 mismatch samples at tt, ss_cold and ff_hot (outside CI) |
 | `make test` | the test command: builds, runs the tcltest suites, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-CI runs `.ci/run`, which installs what the build uses and calls `make test`. On a clean clone with an empty HOME it took 1219 s (20 minutes) on an 8-core machine, nearly all of it in `signoff run`.
+CI runs `.ci/run`, which installs what the build uses and calls `make test`. `make test` took 2227 s (37 minutes) on an 8-core machine in a working checkout of commit 32fd316, nearly all of it in `signoff run` of signoff/watrim.toml. That run keeps the eight cores busy: its benches took 17,220 CPU-seconds (4.8 CPU-hours) in the `make test` of commit 32fd316, each bench's share being the sum of its ngspice or command runs' wall times:
+
+| bench | runs | CPU time |
+|---|---|---|
+| cal | 183 | 8503 s |
+| tempco | 33 | 4661 s |
+| startup | 69 | 1738 s |
+| whole | 6 | 755 s |
+| untrimmed | 90 | 740 s |
+| cal_offset | 6 | 318 s |
+| supply_step | 3 | 234 s |
+| dac | 3 | 120 s |
+| idle | 1 | 53 s |
+| line | 3 | 50 s |
+| stab | 3 | 18 s |
+| stab_schematic | 3 | 12 s |
+| pd_current | 3 | 11 s |
+| release | 4 | 7 s |
+
+The extracted core, amplifier and DAC make the runs slower: the schematic run of the same commit took 7158 s for cal and 13,421 s for all benches. The tempco bench powers the chip up 14 times a sample, 40 us each; at ss, 1.62 V a slow sample runs some points again over 100 us (`make tempco-mismatch` below).
 
 ## Layout
 

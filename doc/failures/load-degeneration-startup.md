@@ -17,4 +17,6 @@ Each degenerated design failed elsewhere:
 - 9 units: with EN raised after the supply ramp, the chip stays off at tt from 55 C up, and at ss, -40 C and ff, 85 C at some temperatures of the tempco bench. Before the core runs, INA and INB sit near ground, so the pair's tail sits one VSG (0.58 V) up. LOADA is the load's VGS plus the drop across the resistors, which leaves the pair 0.07 V of drain voltage. The first stage has no gain in triode, OUT stays at VG (0.84 V) and the start-up's kick on INA (1 uA into R2) cannot lift the input far enough.
 - 5 units: over 30 samples at tt some samples still failed to start at some temperatures, and the tempco bench gave up to 292 ppm/C.
 
+These start-up findings came from the tempco bench of that time, whose temperature points were 30 us long with no settling check; a slow start at ss was found later to need up to 100 us (doc/failures/tempco-steps-settling.md). The triode mechanism above does not depend on the window, but whether the 9-unit and 5-unit parts stayed off or only started late was not run again with the longer window.
+
 The loads are therefore left undegenerated, and the row is met at 114 ppm/C (tempco bench, 30 samples at tt). Cutting the drift needs a start-up that lifts the amplifier's common mode first, or loads with a lower VGS, both larger changes than this repair.

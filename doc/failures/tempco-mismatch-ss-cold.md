@@ -1,0 +1,7 @@
+# Tempco over mismatch: one sample of 30 over the limit at ss, -40 C
+
+`make tempco-mismatch` at commit 32fd316 runs the tempco bench over 30 fixed-seed mismatch samples at tt, ss_cold and ff_hot, with the core, the amplifier and the DAC extracted (1892 s on 8 cores). tt gives 54.6 to 101.4 ppm/C and ff_hot 57.3 to 108.3 ppm/C, both within 120. At ss_cold the samples give 57.1 to 128.3 ppm/C: sample 10 is over the limit at 128.3 ppm/C, the next is sample 22 at 115.4 ppm/C. The nominal part gives 69.7 ppm/C at ss_cold.
+
+Cause: the same term as at tt, where sample 10 is also the worst (101.4 ppm/C). The amplifier's offset less the held trim drifts with temperature in each sample and adds to the core's dVBE. In sample 10 (code 26, six codes below mid-scale) the output at ss_cold peaks at 55 C instead of at 27 to 35 C, so the drift adds a slope of one sign across the range; the core's own curvature is also larger at ss, high resistors, than at tt.
+
+Fix: none yet. The attempts at the drift term are in doc/failures/load-degeneration-startup.md (5, 9 and 14 resistor units under the loads); each cut the drift but failed elsewhere. The miss stays listed in signoff/pending with this figure. The sign-off run keeps the tempco_mismatch row at tt, where it is met, because 60 more tempco runs (30 at each of ss_cold and ff_hot, about 150 CPU-seconds each) would add about 20 minutes to CI.
