@@ -79,6 +79,8 @@ Each figure is the worst over the corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.62 V,
 | pd_current, EN low (project row) | 0.5 uA | 0.20 uA, ff_hot | 0.20 uA, ff_hot |
 | supply_step_pct, 100 mV in 10 ns (stretch project row) | 10% | 91.0%, missed, ss_cold | 93.6%, missed, ss_cold |
 
+In the extracted run the stability bench reaches its operating point at ss_cold and ff_hot only through ngspice's transient fallback, which signoff notes; the bench prints a margin only where the loop gain at 100 Hz is at least 40 dB, and the margins agree with the schematic loop's within 0.6 deg.
+
 The extracted run ends `SIGNOFF OPEN`: 29 of 36 spec items pass, the fault is caught, and the seven open items are the rows of the parts not built yet. The three block configurations end `SIGNOFF PASS`.
 
 **Tempco over mismatch at three corners.** `make tempco-mismatch` ran the tempco bench over the 30 mismatch samples at tt, ss_cold and ff_hot, extracted as in the sign-off run, at commit 32fd316 (1892 s on 8 cores). Against 120 ppm/C:
@@ -122,7 +124,7 @@ The project needs the chip machine image's tools: ngspice 45 with d_cosim, xsche
 | `make tempco-mismatch` | runs the tempco bench over 30 mismatch samples at tt, ss_cold and ff_hot (outside CI) |
 | `make test` | the test command: builds, runs the tcltest suites, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-CI runs `.ci/run`, which installs what the build uses and calls `make test`. `make test` took 2227 s (37 minutes) on an 8-core machine in a working checkout of commit 32fd316, nearly all of it in `signoff run` of signoff/watrim.toml. That run keeps the eight cores busy: its benches took 17,220 CPU-seconds (4.8 CPU-hours) in the `make test` of commit 32fd316, each bench's share being the sum of its ngspice or command runs' wall times:
+CI runs `.ci/run`, which installs what the build uses and calls `make test`. On a clean clone of commit c1a2d7e with an empty HOME, on an 8-core machine with nothing else running, `make test` took 1952 s (33 minutes), nearly all of it in `signoff run` of signoff/watrim.toml, and ended as in the Results above; in a working checkout of commit 32fd316 it took 2227 s. That run keeps the eight cores busy: its benches took 17,220 CPU-seconds (4.8 CPU-hours) in the `make test` of commit 32fd316, each bench's share being the sum of its ngspice or command runs' wall times:
 
 | bench | runs | CPU time |
 |---|---|---|
