@@ -120,7 +120,7 @@ amplifier and DAC extracted) for the final figure.
    * - 12
      - EN low: the start-up's node XB floats (about 1.2 V at tt) and the inverter after it draws 1.3 uA
      - medium
-     - MXBOFF pulls XB to VDD while EN is low. Every other gate node was checked with EN low at the three corners. 0.004 uA at tt, 0.204 uA at ff, 85 C, all of it inverter leakage (pd_current bench, sign-off run of commit 32fd316).
+     - MXBOFF pulls XB to VDD while EN is low. Every other gate node was checked with EN low at the three corners. 0.004 uA at tt, 0.204 uA at ff, 85 C, all of it inverter leakage (pd_current bench, sign-off run of commit 32fd316, core, amplifier and DAC extracted).
      - project row pd_current (at most 0.5 uA, every corner, from a transient)
    * - 13
      - The search lands to one side of the loop's null: +10.5 mV forced leaves 0.75 to 1.05 mV, the nominal part parks at -0.44 to -0.73 mV
@@ -141,7 +141,7 @@ amplifier and DAC extracted) for the final figure.
      - tempco over mismatch reaches 115 ppm/C at tt, because the amplifier's remaining offset drifts per sample
      - high
      - The drift of offset minus trim was measured per sample (-0.33 to +0.42 mV from -40 to 85 C at tt). Degenerating the loads with 5, 9 and 14 resistor units cut it to as little as -0.07 to +0.16 mV, but with 9 and 5 units the chip no longer starts with EN raised after the ramp at some temperatures, because at start-up the pair's drain voltage falls to 0.07 V. The loads stay undegenerated; the row is met at tt. Details in doc/failures.
-     - tempco_mismatch at tt in the sign-off run (101.4 ppm/C). make tempco-mismatch runs it at the three corners: 108.3 ppm/C at ff, 85 C, and at ss, -40 C one sample of 30 at 128.3 ppm/C, missed and listed in signoff/pending (run of commit 32fd316)
+     - tempco_mismatch at tt in the sign-off run (101.4 ppm/C, extracted). make tempco-mismatch runs it at the three corners: 108.3 ppm/C at ff, 85 C, and at ss, -40 C one sample of 30 at 128.3 ppm/C, missed (run of commit 32fd316, core, amplifier and DAC extracted; README and doc/failures)
    * - 16
      - A residual of 0.001 mV reads as a missing unit prefix and fails the row
      - medium
@@ -150,7 +150,7 @@ amplifier and DAC extracted) for the final figure.
    * - 17
      - A 100 mV supply step in 10 ns after READY moves every output, because VG is held against ground
      - medium
-     - Measured, not fixed: 69% at tt, 94% at ss, -40 C, 53% at ff, 85 C (supply_step bench, sign-off run of commit 32fd316), back within 0.1% about 5 us after the step
+     - Measured, not fixed: 69% at tt, 94% at ss, -40 C, 53% at ff, 85 C (supply_step bench, sign-off run of commit 32fd316, core, amplifier and DAC extracted), back within 0.1% about 5 us after the step
      - project row supply_step_pct (stretch, 10%), missed
    * - 18
      - The start-up releases at 89.4% of nominal at ff, -40 C, 1.62 V, against the plan's 90%

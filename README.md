@@ -91,7 +91,7 @@ The extracted run ends `SIGNOFF OPEN`: 29 of 36 spec items pass, the fault is ca
 | ss_cold | 57.1 ppm/C | 128.3 ppm/C, sample 10, missed | sample 10 (the next is 115.4, sample 22) | 0.0001% | 206 of 420, in 15 samples |
 | ff_hot | 57.3 ppm/C | 108.3 ppm/C, sample 25 | none | 0.00004% | none |
 
-The miss at ss_cold is listed in signoff/pending; its cause (the amplifier's offset less the held trim drifts per sample) and the attempts at it are in doc/failures. The sign-off run keeps the tempco_mismatch row at tt.
+The miss at ss_cold is recorded here and in doc/failures with its cause (the amplifier's offset less the held trim drifts per sample) and the attempts at it. The sign-off run keeps the tempco_mismatch row at tt, where it is met, so nothing in that run fails on it and signoff/pending, which lists the sign-off run's open items and the parts not built, does not carry it.
 
 The Verilog-A model with its yield run, the controller's self-checking bench, its reset test and its flow are not built yet; their rows are open in signoff/pending and print as not measured.
 

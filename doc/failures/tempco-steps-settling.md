@@ -1,6 +1,6 @@
 # Tempco bench: some samples at ss had not settled within a 30 us step
 
-The tempco bench calibrates the chip at 27 C, then powers it up from zero with the found code held at each of 14 temperatures, each a 30 us transient with EN raised at the end of the 10 us supply ramp. `make tempco-mismatch` (tempco over 30 mismatch samples at tt, ss_cold and ff_hot, commit 9dbfcb9) gave 101 ppm/C at tt and 108 ppm/C at ff, 85 C, but 46 to 1042 ppm/C at ss, 1.62 V, with 16 of 30 samples over 120 ppm/C, and the 27 C output of the steps run differed from the calibration run's own by up to 6.9% in 23 samples (tempco_same_sample, 0.1%).
+The tempco bench calibrates the chip at 27 C, then powers it up from zero with the found code held at each of 14 temperatures, each a 30 us transient with EN raised at the end of the 10 us supply ramp. `make tempco-mismatch` (tempco over 30 mismatch samples at tt, ss_cold and ff_hot, commit 9dbfcb9, core, amplifier and DAC extracted) gave 101 ppm/C at tt and 108 ppm/C at ff, 85 C, but 46 to 1042 ppm/C at ss, 1.62 V, with 16 of 30 samples over 120 ppm/C, and the 27 C output of the steps run differed from the calibration run's own by up to 6.9% in 23 samples (tempco_same_sample, 0.1%).
 
 Cause: the steps run had not settled. In sample 28 at ss, 1.62 V, 27 C, the amplifier pulls VG down from 0.74 V to 0.44 V at about 40 mV/us after EN, the core conducts only 10.5 us after EN, and the output is still rising by about 3% a microsecond at the end of the 30 us window (7.86 uA at 29 us against 8.82 uA at the end of the 120 us calibration run). With code 32 in place of 42 the same sample starts as late, so the held code is not the cause. The calibration run, 120 us long, had settled.
 
