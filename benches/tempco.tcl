@@ -13,58 +13,10 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
 set root [pwd]
 set dir $env(SIGNOFF_DIR)
 
-proc spit {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# The analog top alone: its blocks come from the signoff netlist, drawn ones extracted.
-proc top_subckt {path} {
-    set keep 0
-    set lines {}
-    foreach line [split [slurp $path] "\n"] {
-        if {[string match -nocase ".subckt watrim_analog *" $line]} {
-            set keep 1
-        }
-        if {$keep} {
-            lappend lines $line
-            if {[string match -nocase ".ends*" $line]} {
-                return [join $lines "\n"]
-            }
-        }
-    }
-    fail "$path has no .subckt watrim_analog"
-}
-
-# Runs one deck and returns its figures as a dict.
-proc run_deck {name text} {
-    global dir
-    spit [file join $dir $name.sp] $text
-    if {[catch {exec ngspice -b [file join $dir $name.sp] > [file join $dir $name.log] 2>@1} message]} {
-        fail "ngspice $name: $message"
-    }
-    set log [slurp [file join $dir $name.log]]
-    if {[regexp -line {^.*(Error|error:).*$} $log line]} {
-        fail "ngspice $name: $line"
-    }
-    set figures {}
-    foreach {all key value} [regexp -all -inline -line {^(\w+)\s+=\s+(\S+)\s*$} $log] {
-        dict set figures $key $value
-    }
-    return $figures
-}
+source [file join [file dirname [info script]] chip_runs.tcl]
 
 # DECK
-set common [join [list \
-    "* watrim tempco run" \
-    ".include $env(SIGNOFF_HEADER)" \
-    ".include $env(SIGNOFF_NETLIST)" \
-    [string map [list {$ROOT} $root] [slurp spice/watrim_logic.spice]] \
-    [top_subckt build/watrim_analog.spice] \
-    ".param tramp=10u" \
-    [slurp benches/tempco_chip.spice] \
-    [slurp benches/ramp_loads.spice]] "\n"]
+set common [chip_deck "watrim tempco run" $root]
 
 # CALIBRATION AT 27 C
 set calibrate [join [list $common \

@@ -265,6 +265,7 @@ pin A metal2 [lindex $bus_x(A) 0] $bus(A) 8
 pin DA metal2 [lindex $bus_x(DA) 0] $bus(DA)
 pin DB metal2 [lindex $bus_x(DB) end] $bus(DB)
 pin B metal2 [lindex $bus_x(B) end] $bus(B)
+pin E2 metal2 $e2_left $e2_bottom
 
 # OUTPUT
 select top cell
