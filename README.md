@@ -93,7 +93,7 @@ The extracted run ends `SIGNOFF OPEN`: 29 of 36 spec items pass, the fault is ca
 
 The miss at ss_cold is recorded here and in doc/failures with its cause (the amplifier's offset less the held trim drifts per sample) and the attempts at it. The sign-off run keeps the tempco_mismatch row at tt, where it is met, so nothing in that run fails on it and signoff/pending, which lists the sign-off run's open items and the parts not built, does not carry it.
 
-The Verilog-A model with its yield run, the controller's self-checking bench, its reset test and its flow are not built yet; their rows are open in signoff/pending and print as not measured.
+The Verilog-A model with its yield run, the controller's self-checking bench and its reset test are not built yet; their rows are open in signoff/pending and print as not measured. The controller's flow is described under Controller flow below.
 
 ## Ports and operating conditions
 
@@ -112,7 +112,7 @@ The Verilog-A model with its yield run, the controller's self-checking bench, it
 
 ## Build and test
 
-The project needs the chip machine image's tools: ngspice 45 with d_cosim, xschem, Verilator, Magic, Netgen, KLayout, tclsh with tcllib, and **signoff**, the sign-off command. `signoff` judges every row of the specification over corners and mismatch and prints a verdict on its last line. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, and `SIGNOFF FAIL` fails the build.
+The project needs the chip machine image's tools: ngspice 45 with d_cosim, xschem, Verilator, Magic, Netgen, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts (ORFS) in $FLOW_HOME, tclsh with tcllib, and **signoff**, the sign-off command. `signoff` judges every row of the specification over corners and mismatch and prints a verdict on its last line. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, and `SIGNOFF FAIL` fails the build.
 
 | command | does |
 |---|---|
@@ -122,6 +122,7 @@ The project needs the chip machine image's tools: ngspice 45 with d_cosim, xsche
 | `make layout` | draws bg_core, err_amp and trim_dac in Magic and writes their .mag and GDS into build/layout/ (part of `make`) |
 | `make crossings` | runs each block's shortest bench at the eight crossings of doc/crossings.md (outside CI) |
 | `make tempco-mismatch` | runs the tempco bench over 30 mismatch samples at tt, ss_cold and ff_hot (outside CI) |
+| `make flow` | places and routes the controller with ORFS in build/flow/ and prints the flow bench's three figures |
 | `make test` | the test command: builds, runs the tcltest suites, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
 CI runs `.ci/run`, which installs what the build uses and calls `make test`. On a clean clone of commit c1a2d7e with an empty HOME, on an 8-core machine with nothing else running, `make test` took 1952 s (33 minutes), nearly all of it in `signoff run` of signoff/watrim.toml, and ended as in the Results above; in a working checkout of commit 32fd316 it took 2227 s. That run keeps the eight cores busy: its benches took 17,220 CPU-seconds (4.8 CPU-hours) in the `make test` of commit 32fd316, each bench's share being the sum of its ngspice or command runs' wall times:
@@ -158,3 +159,22 @@ The core, the amplifier and the trim DAC are drawn in Magic by one Tcl script ea
 Areas, wiring capacitance and the block rows come from `signoff run` of each analog configuration. The pictures in doc/layout/ are drawn from the GDS by doc/layout/layout_png.py (KLayout's Python module).
 
 A layout fault is planted by tests/faults/q2_emitter_open.patch, which leaves one Q2 emitter off the E2 ring; the bg_core configuration's LVS catches it.
+
+## Controller flow
+
+The controller is placed and routed on sky130hd by the stock ORFS flow. benches/flow.tcl writes the design configuration and the SDC into its run folder (build/flow/ for `make flow`, the bench's own folder under signoff), runs ORFS to 6_final.odb on two threads, and then times the routed design in OpenROAD on the flow's extraction, with one corner loaded at a time. The flow bench of signoff/watrim.toml runs it once, at tt, because the corners are the flow's own.
+
+The SDC puts the 1 MHz clock on clk and gives the analog side half the period at every input and output. Each input is driven by an inv_2, each output carries 10 fF, and the cell and wire delays are derated by 0.95 early and 1.05 late. The flow repairs both corners in one session with a hold margin of 0.1 ns.
+
+| corner | Liberty | reason |
+|---|---|---|
+| slow | sky130_fd_sc_hd__ss_n40C_1v60 | nearest ss view below 1.62 V, slower than ss_100C_1v60 on this design |
+| fast | sky130_fd_sc_hd__ff_n40C_1v95 | at 1.95 V the cells are fastest cold, and 100 C lies outside the operating range |
+
+| figure | what it counts | result |
+|---|---|---|
+| violations | detailed-routing DRC, nets that break the antenna rule, max slew, capacitance and fanout at both corners | 0 |
+| slack_slow_ns | worst setup or hold slack at the slow corner | 0.256 ns |
+| slack_fast_ns | worst setup or hold slack at the fast corner | 0.132 ns |
+
+The routed block has 36 flip-flops and 301 cells besides fill and taps, at 38% utilisation of a 7200 um2 die. The port budgets leave about 494 ns of setup slack, so both slack figures are hold checks, the worst being the removal check from the reset synchroniser's output to the search registers. `make flow` took 111 s and 158 CPU-seconds on two threads of an 8-core machine.
