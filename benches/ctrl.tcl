@@ -1,0 +1,192 @@
+# The controller through d_cosim against the Verilog-A model, one ngspice process a case,
+# because the Verilator library keeps its state in static memory.
+set script_name ctrl
+source [file join [file dirname [info script]] wrdata.tcl]
+source [file join [file dirname [info script]] ctrl_check.tcl]
+
+set root [pwd]
+set library [file join $root build ctrl watrim_ctrl.so]
+if {![file exists $library]} {
+    fail "no $library: run make ctrl"
+}
+set dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [file join $root build ctrl_bench]}]
+file mkdir $dir
+set vdd 1.8
+
+if {[catch {exec openvaf [file join $root model watrim.va] -o [file join $dir watrim.osdi] 2>@1} message]} {
+    fail "openvaf: $message"
+}
+
+# CASES
+# Offsets in mV that put the null of the second pass near the centre of each code, with the
+# model's default parameters at 27 C. The ends lie well beyond the trim range, so they clamp.
+set offsets {
+    33.00 25.64 24.84 23.69 22.73 22.01 20.93 20.00 19.34 18.25 17.43 16.70 15.63 14.82 13.85 13.28
+    12.27 11.48 10.57 10.02 9.10 8.21 7.43 6.58 5.69 5.23 4.40 3.53 2.71 1.93 1.16 0.39
+    -0.39 -1.16 -1.93 -2.71 -3.43 -4.12 -5.24 -5.92 -6.65 -7.35 -8.40 -9.10 -10.13 -10.80 -11.76 -12.80
+    -13.80 -14.76 -15.74 -17.06 -18.18 -18.82 -19.44 -20.04 -20.63 -21.20 -21.76 -22.30 -22.83 -23.35 -23.86 -28.00
+}
+
+# Times in us. enable lists the edges of EN, which starts low. Inside each window of clock the
+# clock rises at every odd half microsecond and falls at every whole one, and between windows it
+# keeps its level.
+set cases {}
+for {set code 0} {$code < 64} {incr code} {
+    lappend cases [dict create name code$code vos [lindex $offsets $code] enable {2.0} \
+        clock {{0 100}} length 100 expect {ready 1}]
+}
+lappend cases [dict create name restart_first vos [lindex $offsets 40] enable {2.0 25.2 28.2} \
+    clock {{0 110}} length 110 expect {ready 1 drop 1}]
+lappend cases [dict create name restart_second vos [lindex $offsets 20] enable {2.0 55.2 60.2} \
+    clock {{0 140}} length 140 expect {ready 1 drop 1}]
+lappend cases [dict create name clock_pause vos [lindex $offsets 27] enable {2.0} \
+    clock {{0 30.2} {60 130}} length 130 expect {ready 1 stop 1}]
+lappend cases [dict create name clock_stuck_high vos [lindex $offsets 36] enable {2.0} \
+    clock {{0 55.7}} length 100 expect {ready 0 stop 1}]
+
+# DECK
+proc pwl {points} {
+    set lines {}
+    for {set i 0} {$i < [llength $points]} {incr i 8} {
+        lappend lines "+ [join [lrange $points $i [expr {$i + 7}]] " "]"
+    }
+    return "pwl(\n[join $lines "\n"])"
+}
+
+# 2 ns edges
+proc edges_to_pwl {times high} {
+    set points [list 0 0]
+    set level 0
+    foreach time [lsort -real $times] {
+        set next [expr {$level ? 0 : $high}]
+        lappend points [format %.4fu $time] $level [format %.4fu [expr {$time + 0.002}]] $next
+        set level $next
+    }
+    pwl $points
+}
+
+proc clock_edges {windows length} {
+    set times {}
+    set level 0
+    for {set half 1} {$half <= 2 * $length} {incr half} {
+        set time [expr {$half / 2.0}]
+        foreach window $windows {
+            lassign $window from to
+            if {$time >= $from && $time < $to && $level != $half % 2} {
+                lappend times $time
+                set level [expr {$half % 2}]
+                break
+            }
+        }
+    }
+    return $times
+}
+
+proc deck {case data} {
+    global dir library vdd ctrl_columns
+    set probes [lrange $ctrl_columns 1 end]
+    join [list \
+        "* watrim controller against the model: [dict get $case name]" \
+        ".temp 27" \
+        "vdd vdd 0 $vdd" \
+        "vvos vos 0 [dict get $case vos]m" \
+        "" \
+        "* CLOCK AND ENABLE" \
+        "vclk clk_source 0 [edges_to_pwl [clock_edges [dict get $case clock] [dict get $case length]] $vdd]" \
+        "rclk clk_source clk 1k" \
+        "cclk clk 0 20f" \
+        "ven en_source 0 [edges_to_pwl [dict get $case enable] $vdd]" \
+        "ren en_source en 1k" \
+        "cen en 0 20f" \
+        "" \
+        "* PLANT" \
+        "nplant vdd 0 en d0 d1 d2 d3 d4 d5 cmpmode vos iheld src snk cmp icore vnet watrim_plant" \
+        ".model watrim_plant watrim_model" \
+        "vsrc src 0 0.8" \
+        "vsnk snk 0 1.0" \
+        "* The DAC unit's current is held as VG is. The switch's negative threshold closes it while HOLD is low." \
+        "shold icore iheld 0 hold hold_switch" \
+        ".model hold_switch sw vt=[expr {-$vdd / 2}] vh=0.05 ron=10 roff=1e12" \
+        "cheld iheld 0 1n" \
+        "bcore_ok core_ok 0 v = $vdd * 0.5 * (1 + tanh((v(icore) - 5) / 0.2))" \
+        "" \
+        "* CONTROLLER" \
+        "* d_cosim takes each vector MSB first, as in spice/watrim_logic.spice. The node EQ is" \
+        "* named equal here, because eq is an operator in ngspice's vector expressions." \
+        "aen \[en\] \[en_d\] to_logic" \
+        "aclk \[clk\] \[clk_d\] to_logic" \
+        "acmp \[cmp\] \[cmp_d\] to_logic" \
+        "acore_ok \[core_ok\] \[core_ok_d\] to_logic" \
+        "actrl \[core_ok_d cmp_d en_d clk_d\]" \
+        "+ \[ready_d d5_d d4_d d3_d d2_d d1_d d0_d eq_d cmpmode_d tie_d hold_d\] controller" \
+        "aout \[hold_d tie_d cmpmode_d eq_d d0_d d1_d d2_d d3_d d4_d d5_d ready_d\]" \
+        "+ \[hold tie cmpmode equal d0 d1 d2 d3 d4 d5 ready\] to_analog" \
+        ".model to_logic adc_bridge in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}] rise_delay=50p fall_delay=50p" \
+        ".model to_analog dac_bridge out_low=0 out_high=$vdd out_undef=[expr {$vdd / 2}] input_load=1f t_rise=100p t_fall=100p" \
+        ".model controller d_cosim simulation=\"$library\" delay=200p" \
+        "" \
+        ".control" \
+        "set num_threads=1" \
+        "pre_osdi [file join $dir watrim.osdi]" \
+        "tran 50n [dict get $case length]u" \
+        "linearize $probes" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata $data $probes" \
+        "quit" \
+        ".endc" \
+        ".end" ""] "\n"
+}
+
+# RUN
+# One ngspice at a time: the cases are short, and the machine's cores are shared.
+set failures 0
+set codes {}
+foreach case $cases {
+    set name [dict get $case name]
+    set path [file join $dir $name.sp]
+    set log [file join $dir $name.log]
+    set data [file join $dir $name.dat]
+    file delete $data
+    set channel [open $path w]
+    puts -nonewline $channel [deck $case $data]
+    close $channel
+
+    if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
+        fail "ngspice $name: $message"
+    }
+    # d_cosim warns of an impossible delay once, at the library's first outputs. Any other
+    # message, such as a library that failed to load, fails the bench.
+    foreach line [split [slurp $log] "\n"] {
+        if {[regexp -nocase {error|fatal|cannot|failed|aborted|too small|no such|not found} $line]
+            || ([string match *Message:* $line] && ![string match "*output scheduled with impossible delay*" $line])} {
+            fail "ngspice $name: $line"
+        }
+    }
+    if {[catch {
+        lassign [ctrl_read $data] names rows
+        set result [ctrl_judge [ctrl_decode $names $rows $vdd] [dict get $case expect]]
+    } message]} {
+        fail "$name: $message"
+    }
+
+    set misses [dict get $result misses]
+    incr failures [llength $misses]
+    if {[dict get $result checked] ne ""} {
+        dict set codes [dict get $result checked] 1
+    }
+    set line [format "%-18s vos %7.2f mV  final %2d" $name [dict get $case vos] [dict get $result final]]
+    if {[dict get $result expected] ne ""} {
+        append line [format "  model %2d" [dict get $result expected]]
+    }
+    if {[llength $misses]} {
+        append line "  MISS"
+    }
+    puts $line
+    foreach miss $misses {
+        puts "    $miss"
+    }
+}
+
+puts "failures = $failures"
+puts "codes_checked = [dict size $codes]"

@@ -93,7 +93,9 @@ The extracted run ends `SIGNOFF OPEN`: 29 of 36 spec items pass, the fault is ca
 
 The miss at ss_cold is recorded here and in doc/failures with its cause (the amplifier's offset less the held trim drifts per sample) and the attempts at it. The sign-off run keeps the tempco_mismatch row at tt, where it is met, so nothing in that run fails on it and signoff/pending, which lists the sign-off run's open items and the parts not built, does not carry it.
 
-The Verilog-A model with its yield run, the controller's self-checking bench, its reset test and its flow are not built yet; their rows are open in signoff/pending and print as not measured.
+**Controller.** The controller's bench (`tclsh benches/ctrl.tcl`, about 20 s) runs it through d_cosim against the Verilog-A model, one ngspice process a case: an offset for each of the 64 codes, EN dropped and raised again in each search, the clock stopped in the first search for 30 us, and the clock stopped high in the second search until the end of the run. Each trial must decide as the model answers, the outputs must change only on a clock edge, and the run must end on the code nearest the model's null at the current held in the second search, with READY and the code held. Every trial decides as the model answers. The stopped clock holds every output, with no READY, and the search goes on from where it stopped when the clock returns. The bench holds the current on an ideal switch and capacitor, so VG's droop over a long stop is not modelled. The bench prints 16 failures and 48 codes checked, against 0 and 64: in the cases at -12.8 mV and below and at +20.0 mV and above, the second search's window cannot reach the nearest code (doc/failures/second-window-reach.md). The reset test in Icarus (`tclsh benches/ctrl_reset.tcl`) finds no unknown output after reset or after EN rises.
+
+The Verilog-A model with its yield run and the controller's flow are not built yet; their rows are open in signoff/pending and print as not measured.
 
 ## Ports and operating conditions
 
@@ -112,7 +114,7 @@ The Verilog-A model with its yield run, the controller's self-checking bench, it
 
 ## Build and test
 
-The project needs the chip machine image's tools: ngspice 45 with d_cosim, xschem, Verilator, Magic, Netgen, KLayout, tclsh with tcllib, and **signoff**, the sign-off command. `signoff` judges every row of the specification over corners and mismatch and prints a verdict on its last line. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, and `SIGNOFF FAIL` fails the build.
+The project needs the chip machine image's tools: ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, OpenVAF, Magic, Netgen, KLayout, tclsh with tcllib, and **signoff**, the sign-off command. `signoff` judges every row of the specification over corners and mismatch and prints a verdict on its last line. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, and `SIGNOFF FAIL` fails the build.
 
 | command | does |
 |---|---|
