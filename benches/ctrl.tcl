@@ -21,10 +21,10 @@ if {[catch {exec openvaf [file join $root model watrim.va] -o [file join $dir wa
 # Offsets in mV that put the null of the second pass near the centre of each code, with the
 # model's default parameters at 27 C. The ends lie well beyond the trim range, so they clamp.
 set offsets {
-    33.00 25.64 24.84 23.69 22.73 22.01 20.93 20.00 19.34 18.25 17.43 16.70 15.63 14.82 13.85 13.28
+    33.00 25.77 24.84 23.69 22.89 22.01 20.93 20.14 19.34 18.25 17.43 16.70 15.63 14.82 13.85 13.28
     12.27 11.48 10.57 10.02 9.10 8.21 7.43 6.58 5.69 5.23 4.40 3.53 2.71 1.93 1.16 0.39
     -0.39 -1.16 -1.93 -2.71 -3.43 -4.12 -5.24 -5.92 -6.65 -7.35 -8.40 -9.10 -10.13 -10.80 -11.76 -12.80
-    -13.80 -14.76 -15.74 -17.06 -18.18 -18.82 -19.44 -20.04 -20.63 -21.20 -21.76 -22.30 -22.83 -23.35 -23.86 -28.00
+    -13.80 -14.76 -15.98 -17.06 -18.18 -18.82 -19.44 -20.04 -20.63 -21.20 -21.76 -22.30 -22.83 -23.35 -23.86 -28.00
 }
 
 # Times in us. enable lists the edges of EN, which starts low. Inside each window of clock the

@@ -302,8 +302,8 @@ proc ctrl_judge {decoded expect} {
     # CALIBRATION IN THE LAST ENABLE PERIOD
     set last [lmap pass $passes {expr {[dict get $pass period] == $periods && [dict get $pass end] eq "complete" ? $pass : [continue]}}]
     set counts [lmap pass $last {llength [dict get $pass trials]}]
-    if {$counts ne {6 3}} {
-        lappend misses "the last enable ran passes of [expr {[llength $counts] ? [join $counts " and "] : "no"}] trials, not 6 then 3"
+    if {$counts ne {5 4}} {
+        lappend misses "the last enable ran passes of [expr {[llength $counts] ? [join $counts " and "] : "no"}] trials, not 5 then 4"
         dict set result misses $misses
         return $result
     }

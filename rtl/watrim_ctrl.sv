@@ -1,4 +1,4 @@
-// Offset calibration sequencer: a 6-bit successive-approximation search, then a 3-bit search around its result.
+// Offset calibration sequencer: a successive-approximation search of bits 5 to 1, then a 4-bit search below its result.
 module watrim_ctrl (
   input  logic       clk,
   input  logic       en,
@@ -43,21 +43,24 @@ module watrim_ctrl (
   assign core_ok_s = core_ok_sync[1];
 
   // SECOND SEARCH WINDOW
-  // The first search runs with VG held at the untrimmed core current, so its code is off by a
-  // share of the offset's square. After 3 clocks with the loop closed on that code, the second
-  // runs at the corrected current over the eight codes from four below the first result,
-  // starting from that result.
+  // The first search runs with VG held at the untrimmed core current, so its steps are off by the
+  // offset's own share of that current, and it ends at or above the nearest code by up to 13
+  // codes at the ends of the trim range. It therefore decides bits 5 to 1 only. After 3 clocks
+  // with the loop closed on its code, the second runs at the corrected current over the sixteen
+  // codes from 13 below the first result to 2 above.
   state_t     state;
   logic [2:0] count;      // clocks within a step
   logic [2:0] bit_index;  // bit under trial
   logic       fine;       // second search
   logic [5:0] base;       // lowest code of the second search
-  logic [2:0] offset;     // second search code above base
+  logic [3:0] offset;     // second search code above base
   logic [5:0] window_low;
 
-  logic [2:0] next_offset;
+  logic [3:0] next_offset;
+  logic [2:0] last_bit;
 
-  assign window_low = (trim < 6'd4) ? 6'd0 : (trim > 6'd59) ? 6'd56 : trim - 6'd4;
+  assign window_low = (trim < 6'd13) ? 6'd0 : (trim > 6'd61) ? 6'd48 : trim - 6'd13;
+  assign last_bit   = fine ? 3'd0 : 3'd1;
 
   always_comb begin
     next_offset = offset;
@@ -73,7 +76,7 @@ module watrim_ctrl (
       bit_index <= 3'd5;
       fine      <= 1'b0;
       base      <= 6'd0;
-      offset    <= 3'd0;
+      offset    <= 4'd0;
       hold      <= 1'b0;
       tie       <= 1'b0;
       cmpmode   <= 1'b0;
@@ -107,10 +110,10 @@ module watrim_ctrl (
             count <= 3'd0;
             eq    <= 1'b1;
             if (fine) begin
-              bit_index <= 3'd2;
+              bit_index <= 3'd3;
               base      <= window_low;
-              offset    <= 3'b100;
-              trim      <= window_low + 6'd4;
+              offset    <= 4'b1000;
+              trim      <= window_low + 6'd8;
             end else begin
               bit_index <= 3'd5;
               trim      <= MID_CODE;
@@ -129,12 +132,12 @@ module watrim_ctrl (
             count <= 3'd0;
             if (fine) begin
               offset <= next_offset;
-              trim   <= base + {3'd0, next_offset};
+              trim   <= base + {2'd0, next_offset};
             end else begin
               trim[bit_index] <= cmp;
               if (bit_index != 3'd0) trim[bit_index - 1] <= 1'b1;
             end
-            if (bit_index == 3'd0) begin
+            if (bit_index == last_bit) begin
               state   <= RESTORE;
               tie     <= 1'b0;
               cmpmode <= 1'b0;

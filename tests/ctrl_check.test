@@ -46,21 +46,21 @@ proc calibration {first second {first_current 9.0} {second_current 10.0} {step 0
         lappend states [state icore $first_current iheld $first_current]
     }
     set trim 32
-    foreach crossing [list $first $second] current [list $first_current $second_current] bits {5 2} {
+    foreach crossing [list $first $second] current [list $first_current $second_current] bits {5 3} lowest {1 0} {
         if {$crossing eq "none"} {
             return $states
         }
-        if {$bits == 2} {
-            set base [expr {min(56, max(0, $trim - 4))}]
+        if {$bits == 3} {
+            set base [expr {min(48, max(0, $trim - 13))}]
         }
         lappend states [state hold 1 trim $trim iheld $current icore $current]
-        if {$bits == 2} {
-            set trim [expr {$base + 4}]
+        if {$bits == 3} {
+            set trim [expr {$base + 8}]
         }
         for {set k 0} {$k < 2} {incr k} {
             lappend states [state hold 1 tie 1 cmpmode 1 trim $trim iheld $current]
         }
-        for {set bit $bits} {$bit >= 0} {incr bit -1} {
+        for {set bit $bits} {$bit >= $lowest} {incr bit -1} {
             set vnet [expr {$step * ($trim - $crossing)}]
             for {set k 0} {$k < 5} {incr k} {
                 lappend states [state hold 1 tie 1 cmpmode 1 equal [expr {$k == 0}] trim $trim vnet $vnet iheld $current]
@@ -152,7 +152,7 @@ test ctrl-1.7 {trials and their decisions} -body {
         list [dict get $pass end] [dict get $pass result] [lmap trial [dict get $pass trials] {
             list [dict get $trial code] [dict get $trial decision] [dict get $trial answer]}]
     }
-} -result {{complete 40 {{32 1 1} {48 0 0} {40 1 1} {44 0 0} {42 0 0} {41 0 0}}} {complete 40 {{40 1 1} {42 0 0} {41 0 0}}}}
+} -result {{complete 41 {{32 1 1} {48 0 0} {40 1 1} {44 0 0} {42 0 0}}} {complete 40 {{36 1 1} {40 1 1} {42 0 0} {41 0 0}}}}
 
 # MISSES
 test ctrl-2.1 {a decision against the model's answer} -body {
@@ -198,7 +198,7 @@ test ctrl-2.5 {a second pass that is missing} -body {
     set states [calibration 40.7 none]
     lappend states {*}[lrepeat 12 [state trim 40 ready 1]]
     dict get [judge $states] misses
-} -result {{the last enable ran passes of 6 trials, not 6 then 3}}
+} -result {{the last enable ran passes of 5 trials, not 5 then 4}}
 
 test ctrl-2.6 {the second pass holds the current of the first} -body {
     set states [lmap state [calibration 40.7 40.6] {
@@ -212,8 +212,8 @@ test ctrl-2.7 {a null near a code boundary cannot be judged} -body {
 } -result {{the null lies 0.05 steps from a code boundary}}
 
 test ctrl-2.8 {an answer inside the comparator's width cannot be judged} -body {
-    dict get [judge [calibration 41.05 40.7]] misses
-} -match glob -result {{VNET is -0.040 mV at code 41, * us: too near the comparator's threshold to judge}}
+    dict get [judge [calibration 42.05 40.7]] misses
+} -match glob -result {{VNET is -0.040 mV at code 42, * us: too near the comparator's threshold to judge}}
 
 test ctrl-2.9 {outputs left high with EN low} -body {
     set states [calibration 40.7 40.6]
