@@ -21,8 +21,11 @@ vsnk2 snk2 snkv 0
 
 .control
 set num_threads=1
-save i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc4) i(vsnk1) i(vsnk2) v(vdd) xdut.xana.vcp xdut.xana.xcore.da xdut.xana.xcore.db xdut.xana.xbank.a1 xdut.xana.xbank.a2 xdut.xana.xbank.a3 xdut.xana.xbank.a4 xdut.xana.xbank.aref
+save v(srcv) v(snkv) i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc4) i(vsnk1) i(vsnk2) v(vdd) xdut.xana.vcp xdut.xana.xcore.da xdut.xana.xcore.db xdut.xana.xbank.a1 xdut.xana.xbank.a2 xdut.xana.xbank.a3 xdut.xana.xbank.a4 xdut.xana.xbank.aref
 run
+set wr_singlescale
+set wr_vecnames
+wrdata line.dat v(vdd) v(srcv) v(snkv) i(vsrc1) i(vsnk1)
 let vsd_da = v(vdd) - v(xdut.xana.xcore.da)
 let vsd_db = v(vdd) - v(xdut.xana.xcore.db)
 let vsd_a1 = v(vdd) - v(xdut.xana.xbank.a1)

@@ -51,6 +51,9 @@ let tden = 2 * (ac1.ix1 * vx2 - ac1.vx1 * ix2) + ac1.vx1 + ix2
 let loop = -1 / (1 - 1 / tden)
 let loopdb = db(loop)
 let loopph = 180 / pi * cph(loop)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat loopdb loopph
 meas ac dc_gain_db find loopdb at=100
 meas ac ugf_hz when loopdb=0
 meas ac phase_at_ugf find loopph when loopdb=0

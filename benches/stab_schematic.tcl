@@ -27,6 +27,8 @@ close $channel
 
 # RUN
 set log [file join $env(SIGNOFF_DIR) stab_schematic.log]
+# The deck writes its loop.dat into the folder that ngspice starts in.
+cd $env(SIGNOFF_DIR)
 if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
     fail "ngspice: $message"
 }

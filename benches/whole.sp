@@ -13,6 +13,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata settle.dat v(en) i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc4) i(vsnk1) i(vsnk2)
+wrdata wave.dat v(en) v(ready) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vsrc1)
 quit
 .endc
 .end

@@ -163,7 +163,7 @@ amplifier and DAC extracted) for the final figure.
      - The tempco bench calibrates once and powers up 14 times a sample instead of 22, each over 40 us, and runs a point again over 100 us only where it has not settled; the three-corner tempco over mismatch and the crossings are make targets whose results are recorded; each bench's CPU time is in the README
      - README
    * - 22
-     - An amplifier offset beyond about -12 mV or +19 mV leaves the calibration one to five codes above the nearest code: the first search runs with VG held at the untrimmed current, which the offset moves by 1.5% a millivolt, so its steps are wrong and it ends up to 13 codes above the null, out of reach of the second search's window (four below to three above)
+     - An amplifier offset beyond about -12 mV or +19 mV leaves the calibration one to five codes above the nearest code: the first search runs with VG held at the untrimmed current, which the offset moves by 1.5% a millivolt, so its steps are wrong and it ends up to 12 codes above the null, out of reach of the second search's window (four below to three above)
      - medium
-     - The first search decides bits 5 to 1 only and the second searches 4 bits over the sixteen codes from 13 below its result to 2 above. Both searches together keep nine trials, so the calibration takes the same 45 clocks. The controller bench ends on the model's nearest code for every one of the 64 codes. Details in doc/failures.
+     - The first search decides bits 5 to 1 only and the second searches 4 bits over the sixteen codes from 12 below its result to 3 above. Both searches together keep nine trials, so the calibration takes the same 45 clocks. The controller bench ends on the model's nearest code for every one of the 64 codes. Details in doc/failures.
      - ctrl bench (ctrl_bench_failures, ctrl_bench_codes); cal, cal_offset and whole on the transistors

@@ -44,10 +44,10 @@ module watrim_ctrl (
 
   // SECOND SEARCH WINDOW
   // The first search runs with VG held at the untrimmed core current, so its steps are off by the
-  // offset's own share of that current, and it ends at or above the nearest code by up to 13
-  // codes at the ends of the trim range. It therefore decides bits 5 to 1 only. After 3 clocks
-  // with the loop closed on its code, the second runs at the corrected current over the sixteen
-  // codes from 13 below the first result to 2 above.
+  // offset's own share of that current, and it ends at or above the nearest code by up to 12
+  // codes at the ends of the trim range. It therefore decides bits 5 to 1 only and leaves bit 0
+  // clear. After 3 clocks with the loop closed on its code, the second runs at the corrected
+  // current over the sixteen codes from 12 below the first result to 3 above.
   state_t     state;
   logic [2:0] count;      // clocks within a step
   logic [2:0] bit_index;  // bit under trial
@@ -59,7 +59,7 @@ module watrim_ctrl (
   logic [3:0] next_offset;
   logic [2:0] last_bit;
 
-  assign window_low = (trim < 6'd13) ? 6'd0 : (trim > 6'd61) ? 6'd48 : trim - 6'd13;
+  assign window_low = (trim < 6'd12) ? 6'd0 : (trim > 6'd60) ? 6'd48 : trim - 6'd12;
   assign last_bit   = fine ? 3'd0 : 3'd1;
 
   always_comb begin
@@ -135,7 +135,7 @@ module watrim_ctrl (
               trim   <= base + {2'd0, next_offset};
             end else begin
               trim[bit_index] <= cmp;
-              if (bit_index != 3'd0) trim[bit_index - 1] <= 1'b1;
+              if (bit_index != last_bit) trim[bit_index - 1] <= 1'b1;
             end
             if (bit_index == last_bit) begin
               state   <= RESTORE;

@@ -51,7 +51,7 @@ proc calibration {first second {first_current 9.0} {second_current 10.0} {step 0
             return $states
         }
         if {$bits == 3} {
-            set base [expr {min(48, max(0, $trim - 13))}]
+            set base [expr {min(48, max(0, $trim - 12))}]
         }
         lappend states [state hold 1 trim $trim iheld $current icore $current]
         if {$bits == 3} {
@@ -68,7 +68,7 @@ proc calibration {first second {first_current 9.0} {second_current 10.0} {step 0
             if {$vnet >= 0} {
                 set trim [expr {$trim - (1 << $bit)}]
             }
-            if {$bit > 0} {
+            if {$bit > $lowest} {
                 set trim [expr {$trim + (1 << ($bit - 1))}]
             }
         }
@@ -152,7 +152,7 @@ test ctrl-1.7 {trials and their decisions} -body {
         list [dict get $pass end] [dict get $pass result] [lmap trial [dict get $pass trials] {
             list [dict get $trial code] [dict get $trial decision] [dict get $trial answer]}]
     }
-} -result {{complete 41 {{32 1 1} {48 0 0} {40 1 1} {44 0 0} {42 0 0}}} {complete 40 {{36 1 1} {40 1 1} {42 0 0} {41 0 0}}}}
+} -result {{complete 40 {{32 1 1} {48 0 0} {40 1 1} {44 0 0} {42 0 0}}} {complete 40 {{36 1 1} {40 1 1} {42 0 0} {41 0 0}}}}
 
 # MISSES
 test ctrl-2.1 {a decision against the model's answer} -body {
