@@ -5,7 +5,7 @@ set script_name yield
 source [file join [file dirname [info script]] .. benches wrdata.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set draws [expr {$argc > 0 ? [lindex $argv 0] : 10000}]
+set draws [expr {$argc > 0 ? [lindex $argv 0] : 20000}]
 set draw_seed [expr {$argc > 1 ? [lindex $argv 1] : 11}]
 set spec [expr {$argc > 2 ? [lindex $argv 2] : [file join $root build signoff watrim spec]}]
 set dir [file join $root build yield]
@@ -121,9 +121,9 @@ for {set output 0} {$output < [llength $outputs]} {incr output} {
 set sigma_copy [sigma $copy_errors]
 
 # DECK
-# Each draw runs the controller's two searches as rtl/watrim_ctrl.sv does: six bits from code 32
-# with VG held at the current of code 32, the loop closed on that code, then three bits over the
-# eight codes from four below it with VG held at the corrected current. The loop closed on a code
+# Each draw runs the controller's two searches as rtl/watrim_ctrl.sv does: bits 5 to 1 from code 32
+# with VG held at the current of code 32, the loop closed on that code, then four bits over the
+# sixteen codes from 12 below it with VG held at the corrected current. The loop closed on a code
 # is found by setting iheld to the model's own core current until it stops moving.
 set osdi [file join $dir watrim.osdi]
 if {[catch {exec openvaf [file join $root model watrim.va] -o $osdi 2>@1} message] || ![file exists $osdi]} {
@@ -176,16 +176,16 @@ lappend deck "let draw = 0" "repeat $draws" \
     "  alter vvos dc = \$&vos_draw" "  altermod watrim mirror_error = \$&mirror_draw" \
     {*}[set_code 32] {*}[close_loop] {*}[set_code 32] \
     "  let trim = 32"
-foreach bit {5 4 3 2 1 0} {
+foreach bit {5 4 3 2 1} {
     lappend deck {*}[trial] \
-        "  let trim = trim - (1 - cmp_now)*[expr {1 << $bit}] + [expr {$bit > 0 ? 1 << ($bit - 1) : 0}]" \
+        "  let trim = trim - (1 - cmp_now)*[expr {1 << $bit}] + [expr {$bit > 1 ? 1 << ($bit - 1) : 0}]" \
         {*}[set_code trim]
 }
-# The last trial leaves no next bit set, so trim holds the first result.
+# The last trial of the first search sets no next bit, so trim holds the first result.
 lappend deck "  let code_first_all\[draw\] = trim" {*}[close_loop] \
-    "  let base = trim - 4" "  if trim lt 4" "    let base = 0" "  end" "  if trim gt 59" "    let base = 56" "  end" \
-    "  let window = 4" {*}[set_code "base + window"]
-foreach bit {2 1 0} {
+    "  let base = trim - 12" "  if trim lt 12" "    let base = 0" "  end" "  if trim gt 60" "    let base = 48" "  end" \
+    "  let window = 8" {*}[set_code "base + window"]
+foreach bit {3 2 1 0} {
     lappend deck {*}[trial] \
         "  let window = window - (1 - cmp_now)*[expr {1 << $bit}] + [expr {$bit > 0 ? 1 << ($bit - 1) : 0}]" \
         {*}[set_code "base + window"]

@@ -2,7 +2,7 @@
 
 watrim is a self-calibrating 10 uA bias generator for the receive chain of a SKY130 radio transceiver. A current-mode bandgap with split resistor dividers makes one reference current, a two-stage error amplifier holds the core's taps equal, and a 6-bit trim DAC on the amplifier's first-stage load removes the amplifier's offset at every enable. The current is copied to four cascoded PMOS sources (LNA, mixer, filter, ADC) and two cascoded NMOS sinks. The supply is 1.62 to 1.98 V and the temperature -40 to 85 C.
 
-At enable a SystemVerilog controller opens the loop, ties the amplifier's inputs together, takes the Miller capacitor out and runs a successive-approximation search at five clocks per bit (one with the first stage equalised, four to decide) against the transistors. A PMOS pair compares the amplifier's output with the held VG, and one extra DAC unit on OUTB during the comparison puts each trial half a step low, so the search ends on the code nearest the loop's null. The controller closes the loop on that code for three clocks, so that VG follows the corrected current, and then runs a 3-bit search over the eight codes around the first result before it closes the loop for good and raises READY.
+At enable a SystemVerilog controller opens the loop, ties the amplifier's inputs together, takes the Miller capacitor out and runs a successive-approximation search at five clocks per bit (one with the first stage equalised, four to decide) against the transistors. A PMOS pair compares the amplifier's output with the held VG, and one extra DAC unit on OUTB during the comparison puts each trial half a step low, so the search ends on the code nearest the loop's null. The first search decides bits 5 to 1 with VG held at the untrimmed current, which the offset itself moves by about 1.5% a millivolt, so its result can lie up to 12 codes above the nearest code. The controller closes the loop on that code for three clocks, so that VG follows the corrected current, and then runs a 4-bit search over the sixteen codes from 12 below the first result to 3 above before it closes the loop for good and raises READY. Both searches take nine trials, 45 clocks.
 
 ## Block diagram
 
