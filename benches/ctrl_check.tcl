@@ -4,44 +4,10 @@ set ctrl_outputs {hold tie cmpmode equal ready trim}
 
 # READING
 # These procedures raise an error on input they cannot judge, which fails the whole bench.
-proc ctrl_read {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] "\n"]
-    close $channel
+source [file join [file dirname [info script]] wrdata.tcl]
 
-    set names {}
-    set rows {}
-    set number 0
-    foreach line $lines {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {$names eq ""} {
-            if {[string is double -strict [lindex $fields 0]]} {
-                error "$path: line $number has no column names"
-            }
-            set names $fields
-            continue
-        }
-        if {[llength $fields] != [llength $names]} {
-            error "$path: line $number has [llength $fields] fields for [llength $names] columns"
-        }
-        foreach field $fields {
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $field]} {
-                error "$path: line $number: '$field' is not a number"
-            }
-        }
-        lappend rows $fields
-    }
-    if {$names eq ""} {
-        error "$path is empty"
-    }
-    return [list $names $rows]
+proc ctrl_read {path} {
+    parse_table $path
 }
 
 # DECODING

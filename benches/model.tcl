@@ -25,15 +25,6 @@ set boltzmann_per_charge 8.617333262e-5
 set code 32
 set points {-40 -15 10 35 60 85}
 
-proc column {table name} {
-    lassign $table names rows
-    set index [lsearch -exact $names $name]
-    if {$index < 0} {
-        fail "no column $name in a table with $names"
-    }
-    return [lmap row $rows {lindex $row $index}]
-}
-
 proc fit {rows what} {
     if {[catch {least_squares $rows} result]} {
         fail "fit of $what: $result"

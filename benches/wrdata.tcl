@@ -3,10 +3,19 @@ proc fail {message} {
     exit 1
 }
 
-# Read an ngspice wrdata table written with wr_singlescale and wr_vecnames.
+# Read an ngspice wrdata table written with wr_singlescale and wr_vecnames; the script fails on
+# a table that it cannot read.
 proc read_table {path} {
+    if {[catch {parse_table $path} result]} {
+        fail $result
+    }
+    return $result
+}
+
+# The same, raising an error instead.
+proc parse_table {path} {
     if {![file readable $path]} {
-        fail "cannot read $path"
+        error "cannot read $path"
     }
     set channel [open $path r]
     set lines [split [read $channel] "\n"]
@@ -23,23 +32,23 @@ proc read_table {path} {
         set fields [regexp -all -inline {\S+} $line]
         if {$names eq ""} {
             if {[string is double -strict [lindex $fields 0]]} {
-                fail "$path: line $number has no column names"
+                error "$path: line $number has no column names"
             }
             set names $fields
             continue
         }
         if {[llength $fields] != [llength $names]} {
-            fail "$path: line $number has [llength $fields] fields for [llength $names] columns"
+            error "$path: line $number has [llength $fields] fields for [llength $names] columns"
         }
         foreach field $fields {
             if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $field]} {
-                fail "$path: line $number: '$field' is not a number"
+                error "$path: line $number: '$field' is not a number"
             }
         }
         lappend rows $fields
     }
     if {$names eq ""} {
-        fail "$path is empty"
+        error "$path is empty"
     }
     return [list $names $rows]
 }
@@ -53,4 +62,14 @@ proc slurp {path} {
     set text [read $channel]
     close $channel
     return $text
+}
+
+# One column of a table from read_table, by name.
+proc column {table name} {
+    lassign $table names rows
+    set index [lsearch -exact $names $name]
+    if {$index < 0} {
+        fail "no column $name in a table with $names"
+    }
+    return [lmap row $rows {lindex $row $index}]
 }

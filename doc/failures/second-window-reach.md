@@ -14,4 +14,4 @@ Cause: the first search runs with VG held at the untrimmed core current, and the
 
 The misses started between -11.8 and -12.8 mV and between +19.3 and +20.0 mV, outside the 3-sigma offset of 10.5 mV that the forced-offset rows use, so those rows did not show it.
 
-Fix: the first search now decides bits 5 to 1 and leaves bit 0 clear, and the second searches 4 bits over the sixteen codes from 12 below the first result to 3 above (clamped to 0 and 48 at the ends). The first result is at most 12 codes above the null when it clamps at 62, and at most one and a half below. Both searches together still take nine trials, so the calibration keeps its 45 clocks. A first cut that left bit 0 set and searched from 13 below to 2 above also reached every code, but ended one code off the closed loop's best code for 57 of 420 offsets between -10.5 and +10.5 mV on the model (38 with bit 0 clear, 40 with the old controller), and one code off at ss, -40 C, -10.5 mV on the transistors (cal_offset bench). Because the current held in the second search changed, the bench's offsets were chosen again so that each null lies near the middle of its code. The bench then ends on the model's nearest code in all 64 cases (failures 0, codes checked 64).
+Fix: the first search now decides bits 5 to 1 and leaves bit 0 clear, and the second searches 4 bits over the sixteen codes from 12 below the first result to 3 above (clamped to 0 and 48 at the ends). The first result is at most 12 codes above the null when it clamps at 62, and at most one and a half below. Both searches together still take nine trials, so the calibration keeps its 45 clocks. A first cut that left bit 0 set and searched from 13 below to 2 above also reached every code, but it ended one code off at ss, -40 C, -10.5 mV on the transistors (`signoff sim` of the cal_offset bench, code_error_steps 1 against 0 before). A calculation with the model's equations at its default parameters, stepping the offset from -10.5 to +10.5 mV by 0.05 mV (a scratch script, not kept), then counted the offsets that end off the closed loop's best code: 57 of 420 for that cut, 38 with bit 0 clear and 40 for the old controller. With bit 0 clear the cal_offset bench gives code_error_steps 0 at every corner again. Because the current held in the second search changed, the bench's offsets were chosen again so that each null lies near the middle of its code. The bench then ends on the model's nearest code in all 64 cases (failures 0, codes checked 64).
