@@ -91,7 +91,7 @@ Second review of the plan
    * - 1
      - The DAC unit current is a copy of the core current, and VG is held at the untrimmed current during the search. A search at 85% of nominal current finds a code worth 15% too little once the loop closes, an error that grows with the square of the offset.
      - high
-     - Confirmed at tt with a forced offset of +10.5 mV (3 sigma): 2.06 mV left with one search, 1.07 mV at -10.5 mV. The controller now closes the loop on the first code for 4 clocks and runs a second 3-bit search over the eight codes around it, at the corrected current: 0.81 mV and 0.34 mV at tt, 0.85 mV at worst over the corners. READY comes 63 to 73 us after EN.
+     - Confirmed at tt with a forced offset of +10.5 mV (3 sigma): 2.06 mV left with one search, 1.07 mV at -10.5 mV. The controller now closes the loop on the first code for 4 clocks and runs a second 3-bit search over the eight codes around it, at the corrected current (since widened, see 22): 0.81 mV and 0.34 mV at tt, 0.85 mV at worst over the corners. READY comes 63 to 73 us after EN.
      - project rows offset_forced_residual and offset_forced_ready (cal_offset bench, vos = +-10.5 mV, every corner); offset_residual over the mismatch run
    * - 2
      - A release at 88% of nominal leaves a part with -10 mV offset below the release (the start-up never lets go); a release at 50% at -40 C lets a -3.5 mV part chatter

@@ -15,15 +15,7 @@ set work [file join $root build plots]
 file mkdir $work
 set corners {tt ss_cold ff_hot}
 set titles {tt "tt, 1.8 V, 27 C" ss_cold "ss, 1.62 V, -40 C" ff_hot "ff, 1.98 V, 85 C"}
-
-proc column {table name} {
-    lassign $table names rows
-    set index [lsearch -exact $names $name]
-    if {$index < 0} {
-        fail "no column $name in a table with $names"
-    }
-    return [lmap row $rows {lindex $row $index}]
-}
+set swept {tt "tt, 1.8 V" ss_cold "ss, 1.62 V, high R" ff_hot "ff, 1.98 V, low R"}
 
 proc figures {path} {
     set figures {}
@@ -44,13 +36,16 @@ proc table {name rows} {
     return $path
 }
 
-proc plot {name script} {
+# Each picture names its source and run in a line at the bottom.
+proc plot {name source script} {
     set path [file join $::work $name.gp]
     set channel [open $path w]
-    puts $channel "set terminal pngcairo size 720,440 font 'Sans,10'"
+    puts $channel "set terminal pngcairo size 760,460 font 'Sans,10'"
     puts $channel "set output '[file join $::here $name.png]'"
     puts $channel "set grid"
     puts $channel "set key outside right top"
+    puts $channel "set bmargin 5"
+    puts $channel "set label 99 '$source; $::run' at screen 0.01,0.025 font ',8'"
     puts $channel $script
     close $channel
     if {[catch {exec gnuplot $path 2>@1} message]} {
@@ -64,9 +59,9 @@ set lines {}
 foreach corner $corners {
     set data [read_table [file join $spec tempco $corner tempco.dat]]
     set path [table tempco_$corner [lmap t [column $data temperature] i [column $data isrc1] {list $t [expr {1e6 * $i}]}]]
-    lappend lines "'$path' using 1:2 with linespoints title '[dict get $titles $corner]'"
+    lappend lines "'$path' using 1:2 with linespoints title '[dict get $swept $corner]'"
 }
-plot iout_temperature "set title 'SRC1 against temperature, code found at 27 C held (extracted core, amplifier and DAC; $run)'
+plot iout_temperature "extracted core, amplifier and DAC, tempco bench" "set title 'SRC1 against temperature, code found at 27 C held'
 set xlabel 'temperature (C)'
 set ylabel 'output current (uA)'
 plot [join $lines ", "]"
@@ -80,7 +75,7 @@ set agreement [figures [file join $spec model tt command.log]]
 if {![dict exists $agreement iout_error_pct]} {
     fail "the model run printed no iout_error_pct"
 }
-plot model_agreement "set title 'SRC1 at code 32, tt: Verilog-A model against the chip (extracted), worst difference [dict get $agreement iout_error_pct]% ($run)'
+plot model_agreement "model bench, chip extracted as in the sign-off run" "set title 'SRC1 at code 32, tt: model against the chip, worst difference [dict get $agreement iout_error_pct]%'
 set xlabel 'temperature (C)'
 set ylabel 'output current (uA)'
 plot '$chip_path' using 1:2 with points pointtype 7 title 'chip, transistors', '$model_path' using 1:2 with lines title 'model'"
@@ -110,7 +105,7 @@ foreach corner $corners {
     lappend lines "'$low_path' using 1:2 with linespoints title 'SRC1 at 0.3 V, $title'" \
         "'$high_path' using 1:2 with linespoints title 'SRC1 at VDD - 0.5 V, $title'"
 }
-plot iout_supply "set title 'SRC1 against supply at both ends of its output range, code 32 held (extracted; $run)'
+plot iout_supply "extracted core, amplifier and DAC, line bench" "set title 'SRC1 against supply at both ends of its output range, code 32 held'
 set xlabel 'supply (V)'
 set ylabel 'output current (uA)'
 plot [join $lines ", "]"
@@ -146,13 +141,13 @@ lassign [read_table [file join $yield residual_histogram.dat]] names model_rows
 set total [tcl::mathop::+ {*}[lmap row $model_rows {lindex $row 1}]]
 set model_path [table residual_model [lmap row $model_rows {
     list [lindex $row 0] [expr {2.0 * [lindex $row 1] / $total}]}]]
-plot residual_offset "set title 'Offset left after calibration, [llength $residuals] samples at three corners (extracted) and [dict get $summary draws] model draws'
+plot residual_offset "cal bench, extracted, and make yield on the model" "set title 'Offset left after calibration: [llength $residuals] samples at three corners, [dict get $summary draws] model draws'
 set xlabel 'INB - INA after calibration (mV)'
 set ylabel 'share of parts in 0.1 mV'
 set style fill transparent solid 0.5
-set boxwidth 0.09
+set key top left inside
 set xrange \[-1.5:1.5\]
-plot '$samples_path' using 1:2 with boxes title 'transistors, $run', '$model_path' using 1:2 with boxes title 'model, seed [dict get $summary draw_seed]'"
+plot '$samples_path' using 1:2:(0.09) with boxes title 'transistors', '$model_path' using 1:2:(0.045) with boxes title 'model, seed [dict get $summary draw_seed]'"
 
 # START-UP AND CALIBRATION
 set data [read_table [file join $spec whole tt_tramp_10u wave.dat]]
@@ -167,7 +162,7 @@ foreach t [column $data time] en [column $data v(en)] ready [column $data v(read
     lappend rows [list [expr {1e6 * $t}] [expr {1e6 * $current}] $code [expr {$en > 0.9}] [expr {$ready > 0.9}]]
 }
 set wave_path [table calibration $rows]
-plot calibration "set title 'Start-up and calibration at tt, 10 us supply ramp, EN at its end (extracted; $run)'
+plot calibration "extracted core, amplifier and DAC, whole bench" "set title 'Start-up and calibration at tt, 10 us supply ramp, EN at its end'
 set multiplot layout 2,1
 set xlabel ''
 set ylabel 'SRC1 (uA)'
@@ -189,7 +184,7 @@ foreach corner $corners {
     lappend gain "'$path' using 1:2 with lines title '[dict get $titles $corner]'"
     lappend phase "'$path' using 1:3 with lines title '[dict get $titles $corner]'"
 }
-plot loop_gain "set title 'Loop gain broken at VG, start-up attached (extracted; $run)'
+plot loop_gain "extracted core, amplifier and DAC, stab bench" "set title 'Loop gain broken at VG, start-up attached'
 set multiplot layout 2,1
 set logscale x
 set format x '%.0e'

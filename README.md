@@ -4,6 +4,8 @@ watrim is a self-calibrating 10 uA bias generator for the receive chain of a SKY
 
 At enable a SystemVerilog controller opens the loop, ties the amplifier's inputs together, takes the Miller capacitor out and runs a successive-approximation search at five clocks per bit (one with the first stage equalised, four to decide) against the transistors. A PMOS pair compares the amplifier's output with the held VG, and one extra DAC unit on OUTB during the comparison puts each trial half a step low, so the search ends on the code nearest the loop's null. The first search decides bits 5 to 1 with VG held at the untrimmed current, which the offset itself moves by about 1.5% a millivolt, so its result can lie up to 12 codes above the nearest code. The controller closes the loop on that code for three clocks, so that VG follows the corrected current, and then runs a 4-bit search over the sixteen codes from 12 below the first result to 3 above before it closes the loop for good and raises READY. Both searches take nine trials, 45 clocks.
 
+Two commands cover normal use. `make sim` builds the netlists and runs the whole circuit at tt, printing the six outputs, the code and READY. `make test` is the test command that CI runs: it builds everything, runs the tcltest suites and then `signoff run` on every configuration in signoff/. signoff, the project's sign-off command, prints its verdict on its last line, and only `SIGNOFF PASS` is signed off.
+
 ## Block diagram
 
 ```
@@ -37,53 +39,62 @@ At enable a SystemVerilog controller opens the loop, ties the amplifier's inputs
 | watrim_logic | spice/watrim_logic.spice | d_cosim instance of the controller (Verilator) with bridges and kit buffers to the switches |
 | watrim | spice/watrim.spice | the chip: analog top and logic |
 | watrim_ctrl | rtl/watrim_ctrl.sv | the calibration controller |
+| model | model/watrim.va | Verilog-A model of the output current against temperature, supply, trim code and amplifier offset |
 
 ## Results
 
-Two runs give the figures below, both of commit 32fd316 on an 8-core machine:
+The figures below come from `make test` of commit 257c67a on a clean clone with an empty HOME (`.ci/run`, 1952 s on an 8-core machine), which ended `SIGNOFF PASS` for watrim and for the three drawn blocks. In that run bg_core, err_amp and trim_dac are simulated from their capacitance-only extractions and every other block from its schematic netlist with estimated wire loads; signoff labels the rows "met on the schematic" because not every block is drawn. Each figure is the worst over the corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C, high resistors; ff_hot: ff, 1.98 V, 85 C, low resistors) and, where a row has samples, over 30 fixed-seed mismatch samples. The datasheet (doc/datasheet.md) has every row with its source and the main curves.
 
-- **extracted**: `make test`, that is `signoff run signoff/watrim.toml`. bg_core, err_amp and trim_dac are simulated from their capacitance-only extractions, every other block from its schematic netlist with estimated wire loads. signoff labels these rows "met on the schematic", because not every block is drawn. The phase_margin_schematic row simulates the loop from the schematic netlists in this run too.
-- **schematic**: `signoff sim signoff/watrim.toml` with every bench and `--schematic`, every block from its schematic netlist with estimated wire loads.
-
-Each figure is the worst over the corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C, high resistors; ff_hot: ff, 1.98 V, 85 C, low resistors) and, where a row has samples, over 30 fixed-seed mismatch samples; the corner or sample that gave it follows the figure.
-
-| row | limit | schematic | extracted |
+| row | limit | figure | where |
 |---|---|---|---|
-| function_tt, worst output after calibration | 2% | 0.36%, tt | 0.64%, tt |
-| function_corners | 25% | 16.7%, ff_hot | 15.5%, ff_hot |
-| settling, EN to every output within 1% | 80 us | 75.3 us, ss_cold, 200 us ramp | 75.3 us, ss_cold, 200 us ramp |
-| offset_residual | 1.5 mV | 0.67 mV, ss_cold sample 28 | 0.76 mV, ss_cold sample 29 |
-| offset_residual_stretch | 0.75 mV | 0.67 mV, met | 0.76 mV, missed, ss_cold sample 29 |
-| offset_before (reported) | none | -7.6 to 5.5 mV over 90 samples | -6.4 to 5.3 mV over 90 samples |
-| accuracy_untrimmed (stretch) | 10% | 26.0%, missed, ff_hot sample 20 | 24.5%, missed, ff_hot sample 18 |
-| tempco, box method, code found at 27 C held | 120 ppm/C | 60.2 ppm/C, ff_hot | 71.4 ppm/C, ff_hot |
-| sigma_src1 to sigma_src4 | 1.5% | 0.76%, src3, ff_hot | 0.93%, src3, tt |
-| sigma_snk1, sigma_snk2 | 1.5% | 0.87%, snk2, ss_cold | 0.92%, snk2, tt |
-| line_compliance | 1% | 0.21%, ss_cold | 0.22%, ff_hot |
-| supply_current | 100 uA | 47.9 uA, tt | 47.7 uA, tt |
-| phase_margin, start-up attached | 50 deg | 84.9 deg, ss_cold | 84.4 deg, ss_cold |
-| phase_margin_schematic (project row) | 50 deg | 84.9 deg, ss_cold | 84.9 deg, ss_cold (schematic netlists) |
-| startup_time | 20 us | 1.9 us, ss_cold, 10 us ramp | 2.0 us, ss_cold, 10 us ramp |
-| startup_release | 20 nA | 0.007 nA, ff_hot | 0.007 nA, ff_hot |
-| tempco_mismatch (project row) | 120 ppm/C | 91.0 ppm/C, tt sample 7 | 101.4 ppm/C, tt sample 10 |
-| tempco_same_sample (project row) | 0.1% | 0.00005%, tt sample 4 | 0.00005%, tt sample 22 |
-| startup_mismatch (project row) | 20 us | 2.2 us, ss_cold sample 17 | 2.5 us, ss_cold sample 30 |
-| vg_droop over the hold (project row) | 1 mV | 0.24 mV, ss_cold | 0.23 mV, ss_cold |
-| dac_span (project row) | at least 20 mV | 23.7 mV, ff_hot | 24.0 mV, ff_hot |
-| dac_step (project row) | 1.0 mV | 0.88 mV, ss_cold | 0.89 mV, ss_cold |
-| startup_release_window (project row) | 50% to 90% | 58.6% ff_hot to 79.5% ss_cold | 58.8% ff_hot to 79.5% ss_cold |
-| startup_release_ff_cold (project row) | 50% to 90% | 84.7%, ff, -40 C, 1.62 V | 84.1%, ff, -40 C, 1.62 V |
-| offset_forced_residual, +-10.5 mV forced (project row) | 1.5 mV | 0.36 mV, tt, -10.5 mV | 0.35 mV, tt, -10.5 mV |
-| offset_forced_ready (project row) | READY, both signs | met at every corner | met at every corner |
-| code_error_steps (project row) | 1 step | 1, tt, -10.5 mV | 0 at every corner |
-| pd_current, EN low (project row) | 0.5 uA | 0.20 uA, ff_hot | 0.20 uA, ff_hot |
-| supply_step_pct, 100 mV in 10 ns (stretch project row) | 10% | 91.0%, missed, ss_cold | 93.6%, missed, ss_cold |
+| function_tt, worst output after calibration | 2% | 0.64% | tt |
+| function_corners | 25% | 15.5% | ff_hot |
+| settling, EN to every output within 1% | 80 us | 75.3 us | ss_cold, 200 us ramp |
+| offset_residual | 1.5 mV | 0.76 mV | ss_cold sample 29 |
+| offset_residual_stretch | 0.75 mV | 0.76 mV, missed | ss_cold sample 29 |
+| offset_before (reported) | none | -6.4 to 5.3 mV over 90 samples | |
+| accuracy_untrimmed (stretch) | 10% | 24.5%, missed | ff_hot sample 18 |
+| tempco, box method, code found at 27 C held | 120 ppm/C | 71.4 ppm/C | ff_hot |
+| sigma_src1 to sigma_src4 | 1.5% | 0.85% | src3, tt |
+| sigma_snk1, sigma_snk2 | 1.5% | 0.93% | snk2, tt |
+| line_compliance | 1% | 0.22% | ff_hot |
+| supply_current | 100 uA | 47.7 uA | tt |
+| phase_margin, start-up attached | 50 deg | 84.4 deg | ss_cold |
+| startup_time | 20 us | 2.0 us | ss_cold, 10 us ramp |
+| startup_release | 20 nA | 0.007 nA | ff_hot |
+| model_agreement, model against the chip over -40 to 85 C | 0.5% | 0.27% | tt |
+| ctrl_bench_failures | 0 | 0 | |
+| ctrl_bench_codes | 64 | 64 | |
+| ctrl_reset_unknown | 0 | 0 | |
+| flow_violations | 0 | 0 | |
+| flow_slack_slow | 0 ns | 0.226 ns | ss_n40C_1v60 |
+| flow_slack_fast | 0 ns | 0.112 ns | ff_n40C_1v95 |
 
-In the extracted run the stability bench reaches its operating point at ss_cold and ff_hot only through ngspice's transient fallback, which signoff notes; the bench prints a margin only where the loop gain at 100 Hz is at least 40 dB, and the margins agree with the schematic loop's within 0.6 deg.
+The project's own rows, in the same run:
 
-The extracted run ends `SIGNOFF OPEN`: 29 of 36 spec items pass, the fault is caught, and the seven open items are the rows of the parts not built yet. The three block configurations end `SIGNOFF PASS`.
+| row | limit | figure | where |
+|---|---|---|---|
+| phase_margin_schematic, every block from its schematic | 50 deg | 84.9 deg | ss_cold |
+| tempco_mismatch | 120 ppm/C | 101.4 ppm/C | tt sample 10 |
+| tempco_same_sample | 0.1% | 0.00005% | tt sample 22 |
+| startup_mismatch | 20 us | 2.5 us | ss_cold sample 30 |
+| vg_droop over the hold | 1 mV | 0.23 mV | ss_cold |
+| dac_span | at least 20 mV | 24.0 mV | ff_hot |
+| dac_step | 1.0 mV | 0.89 mV | ss_cold |
+| startup_release_window | 50% to 90% | 58.8% to 79.5% | ff_hot, ss_cold |
+| startup_release_ff_cold | 50% to 90% | 84.1% | ff, -40 C, 1.62 V |
+| offset_forced_residual, +-10.5 mV forced | 1.5 mV | 0.35 mV | tt, -10.5 mV |
+| offset_forced_ready | READY, both signs | met | every corner |
+| code_error_steps | 1 step | 0 | every corner |
+| pd_current, EN low | 0.5 uA | 0.20 uA | ff_hot |
+| model_iout_tt, model output on its null at 27 C | 9.8 to 10.2 uA | 9.90 uA | tt |
+| supply_step_pct, 100 mV in 10 ns (stretch) | 10% | 93.6%, missed | ss_cold |
 
-**Tempco over mismatch at three corners.** `make tempco-mismatch` ran the tempco bench over the 30 mismatch samples at tt, ss_cold and ff_hot, extracted as in the sign-off run, at commit 32fd316 (1892 s on 8 cores). Against 120 ppm/C:
+The four faults are caught: miller_cap_small by phase_margin_schematic (11.9 deg at ss_cold), q2_seven_units by model_iout_tt (9.57 uA), window_low_unclamped by ctrl_bench_failures (1 failure) and, in the bg_core configuration, q2_emitter_open by LVS. The stability bench reaches its operating point at ss_cold and ff_hot only through ngspice's transient fallback, which signoff notes; it prints a margin only where the loop gain at 100 Hz is at least 40 dB.
+
+A run with every block from its schematic (`signoff sim signoff/watrim.toml --schematic`, every bench) was last made at commit 32fd316, before the controller's searches changed, and met every locked row, offset_residual_stretch included (0.67 mV).
+
+**Tempco over mismatch at three corners.** `make tempco-mismatch` ran the tempco bench over the 30 mismatch samples at tt, ss_cold and ff_hot, extracted as in the sign-off run, at commit 32fd316, before the controller's searches changed (1892 s on 8 cores). Against 120 ppm/C:
 
 | corner | least | greatest | over 120 ppm/C | same sample, largest difference at 27 C | points run again over 100 us |
 |---|---|---|---|---|---|
@@ -91,10 +102,67 @@ The extracted run ends `SIGNOFF OPEN`: 29 of 36 spec items pass, the fault is ca
 | ss_cold | 57.1 ppm/C | 128.3 ppm/C, sample 10, missed | sample 10 (the next is 115.4, sample 22) | 0.0001% | 206 of 420, in 15 samples |
 | ff_hot | 57.3 ppm/C | 108.3 ppm/C, sample 25 | none | 0.00004% | none |
 
-The miss at ss_cold is recorded here and in doc/failures with its cause (the amplifier's offset less the held trim drifts per sample) and the attempts at it. The sign-off run keeps the tempco_mismatch row at tt, where it is met, so nothing in that run fails on it and signoff/pending, which lists the sign-off run's open items and the parts not built, does not carry it.
+The miss at ss_cold is recorded here and in doc/failures with its cause (the amplifier's offset less the held trim drifts per sample) and the attempts at it. The sign-off run keeps the tempco_mismatch row at tt, where it is met, so nothing in that run fails on it and signoff/pending, which lists the sign-off run's open items, does not carry it. The tt column of the sign-off run of 257c67a gives the same 101.4 ppm/C for sample 10.
 
-**Controller.** The controller's bench (`tclsh benches/ctrl.tcl`, about 20 s) runs it through d_cosim against the Verilog-A model, one ngspice process a case: an offset for each of the 64 codes, EN dropped and raised again in each search, the clock stopped in the first search for 30 us, and the clock stopped high in the second search until the end of the run. Each trial must decide as the model answers, the outputs must change only on a clock edge, and the run must end on the code nearest the model's null at the current held in the second search, with READY and the code held. Every trial decides as the model answers. The stopped clock holds every output, with no READY, and the search goes on from where it stopped when the clock returns. The bench holds the current on an ideal switch and capacitor, so VG's droop over a long stop is not modelled. The bench prints 16 failures and 48 codes checked, against 0 and 64: in the cases at -12.8 mV and below and at +20.0 mV and above, the second search's window cannot reach the nearest code (doc/failures/second-window-reach.md). The reset test in Icarus (`tclsh benches/ctrl_reset.tcl`) finds no unknown output after reset or after EN rises.
+## Model
 
+model/watrim.va is a static Verilog-A model (OpenVAF) of the chip written as the core's equations. With the loop holding INB - INA at the amplifier's offset plus the trim, V = vos + step (code - 31.5), the branch current is
+
+    I = (n VT ln 8 + V/k) / R1 + (VEB1 + V/k) / R2
+    VEB1(T) = VG0 (1 - T/T0) + VEB0 T/T0 - XTI' VT ln(T/T0)
+    R(T) = R(T0) (1 + tc1 (T - T0) + tc2 (T - T0)^2)
+
+and each output is that current times its copy ratio, a supply term and an output-voltage term, with a tanh knee at the edge of compliance. The DAC's step follows the current held on VG and the resistors' coefficient, and a comparator output answers whether the code under trial, half a step low, lies below the loop's null. Mismatch enters through vos and three parameters: M2 against M1, one tap ratio against the other, and each output's copy.
+
+The model bench (benches/model.tcl, command bench `model`, at tt) fits it to block simulations of the netlists that signoff supplies: the core with cas_bias and bias_bank on a bench amplifier swept from -40 to 85 C (VEB1, dVBE, tap ratio, copy ratios), the core's R1 and R2 strings from the kit's units, the supply and output-voltage slopes, and the DAC's transfer bench (step, and the amplifier's own offset at the middle codes). It then compiles the model and compares it with the chip, extracted as in the sign-off run, at code 32 over six temperatures. The fit of the run of 257c67a:
+
+| parameter | value | parameter | value |
+|---|---|---|---|
+| emission (n) | 1.0154 | R1 | 11.016 kohm |
+| VEB0 at 27 C | 721.67 mV | R2 | 143.21 kohm |
+| VG0 | 1.1032 V | tc1, tc2 | 496.85 ppm/K, 1.20 ppm/K2 |
+| XTI' | 4.98 | tap ratio k | 0.65385 |
+| trim step | 0.7844 mV | amplifier offset at the middle codes | -0.143 mV |
+| source copy ratio | 0.98991 | sink copy ratio | 0.99017 |
+| supply slope | 0.163%/V | output slope | 0.162%/V |
+
+| temperature | chip (extracted) | model | chip INB - INA |
+|---|---|---|---|
+| -40 C | 9.8491 uA | 9.8748 uA | 0.195 mV |
+| -15 C | 9.9005 uA | 9.9156 uA | 0.220 mV |
+| 10 C | 9.9292 uA | 9.9334 uA | 0.243 mV |
+| 35 C | 9.9359 uA | 9.9294 uA | 0.261 mV |
+| 60 C | 9.9219 uA | 9.9050 uA | 0.273 mV |
+| 85 C | 9.8883 uA | 9.8615 uA | 0.279 mV |
+
+The worst difference is 0.27% (model_agreement, limit 0.5%). Most of it is the amplifier's offset, which the model holds at its 27 C value while the chip's drifts by 84 uV over the range. The model's own output on its null at 27 C is 9.90 uA (project row model_iout_tt, within the 2% of function_tt). The fault tests/faults/q2_seven_units.patch enters and draws Q2 as seven units: the fit then gives an emission coefficient of 0.950 and the model's output 9.57 uA, and model_iout_tt catches it.
+
+**Calibration yield.** `make yield` (model/yield.tcl) draws the amplifier's offset and the mismatch terms for each part, runs both of the controller's searches on the model's comparator as rtl/watrim_ctrl.sv sequences them, and closes the loop on the final code. The sigmas come from the mismatch samples of the sign-off run that it reads: the amplifier's offset from the 30 untrimmed samples at tt (INB - INA at code 32), M1 against M2 and the tap ratios together from the spread of each calibrated sample's mean output at tt, less what its residual offset explains, and each output's copy from the spread of the outputs about their sample's mean. `make yield` with the model and controller of commit 257c67a, 20,000 draws with seed 11 (draw_seed in model/yield.tcl, set by YIELD_SEED), read the sign-off run of 257c67a and took 307 s:
+
+| drawn term | sigma | from |
+|---|---|---|
+| amplifier offset, INB - INA at code 32 | 3.22 mV | 30 untrimmed samples at tt |
+| M1 against M2 with the tap ratios | 0.68% | 30 calibrated samples at tt, sample means |
+| each output's copy | 0.26% | the same samples, outputs about their sample's mean |
+
+| result | value |
+|---|---|
+| offset left after calibration | mean -0.001 mV, sigma 0.23 mV, worst 0.89 mV |
+| parts within 1.5 mV | 100% (20,000 of 20,000) |
+| worst of six outputs against the mean of all outputs | mean 0.95%, worst 3.43% |
+| parts with all six outputs within 1.5% | 86.7% (2,660 of 20,000 miss) |
+| codes clamped at 0 or 63 | none |
+| draws where the second search changed the first result | 10,104 |
+
+Every miss against 1.5% comes from the terms that calibration does not remove, M1 against M2 and the tap ratios above all. A residual offset above half a step (0.39 mV) arises where the second search, run at the current held on the first result, ends one code from the closed loop's best. The failing draws are listed in build/yield/summary.txt, which is not committed. The transistors' own residual offset (cal bench, 90 samples) is centred at +0.25 mV at tt, +0.39 mV at ss_cold and -0.03 mV at ff_hot, while the model's is centred at 0: the comparison on the transistors has a systematic offset that the model's comparator does not carry. That shift was not traced further.
+
+## Controller
+
+The controller's bench (benches/ctrl.tcl, command bench `ctrl`, about 20 s) runs rtl/watrim_ctrl.sv through d_cosim against the Verilog-A model, one ngspice process a case: an offset for each of the 64 codes, chosen so that the second search's null lies near the middle of the code, EN dropped and raised again in each search, the clock stopped in the first search for 30 us, and the clock stopped high in the second search until the end of the run. The current held during each search is sampled from the model on an ideal switch and capacitor. Each trial must decide as the model answers, the outputs must change only on a clock edge, and the run must end on the code nearest the model's null at the current held in the second search, with READY and the code held. In the run of 257c67a every trial decided as the model answered and every case ended on the model's code: 0 failures, 64 codes checked. A stopped clock holds every output with no READY, and the search goes on from where it stopped when the clock returns. VG's droop over a long stop is not modelled.
+
+The first cut of the controller (a 6-bit search, then 3 bits over the eight codes from four below its result) missed 16 of these cases, because the first search runs with VG held at the untrimmed current and lands up to 12 codes high at large offsets (doc/failures/second-window-reach.md). The controller now decides bits 5 to 1 first and searches 4 bits from 12 below that result; with it the transistor benches give the worst figures of the run before the change (commit eb18d85) within 0.05 us for settling and 0.001 mV for the residual offset, the same tempco over mismatch at tt, and sigma rows that moved by less than 0.1 percentage point.
+
+The reset test (benches/ctrl_reset.tcl with benches/ctrl_reset.sv) runs the RTL in Icarus (iverilog -g2012), holds EN low with the clock running and checks every output for x or z after reset and again after EN rises: 0 unknown outputs. The logic fault tests/faults/window_low_unclamped.patch drops the clamp at the bottom of the second search's window, and the bench catches it (1 failure).
 
 ## Ports and operating conditions
 
@@ -124,28 +192,34 @@ The project needs the chip machine image's tools: ngspice 45 with d_cosim, xsche
 | `make crossings` | runs each block's shortest bench at the eight crossings of doc/crossings.md (outside CI) |
 | `make tempco-mismatch` | runs the tempco bench over 30 mismatch samples at tt, ss_cold and ff_hot (outside CI) |
 | `make flow` | places and routes the controller with ORFS in build/flow/ and prints the flow bench's three figures |
+| `make yield` | runs the calibration yield on the model from the last `make test` (outside CI) |
+| `make plots` | draws the datasheet's curves into doc/plots/ from the last `make test` and `make yield`, installing gnuplot if it is missing (outside CI) |
 | `make test` | the test command: builds, runs the tcltest suites, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-CI runs `.ci/run`, which installs what the build uses and calls `make test`. On a clean clone of commit c1a2d7e with an empty HOME, on an 8-core machine with nothing else running, `make test` took 1952 s (33 minutes), nearly all of it in `signoff run` of signoff/watrim.toml, and ended as in the Results above; in a working checkout of commit 32fd316 it took 2227 s. That run keeps the eight cores busy: its benches took 17,220 CPU-seconds (4.8 CPU-hours) in the `make test` of commit 32fd316, each bench's share being the sum of its ngspice or command runs' wall times:
+CI runs `.ci/run`, which installs what the build uses and calls `make test`. On a clean clone of commit 257c67a with an empty HOME, on an 8-core machine with nothing else running, `make test` took 1952 s (33 minutes), nearly all of it in `signoff run` of signoff/watrim.toml, and ended as in the Results above. That run keeps the eight cores busy: its benches took 14,565 CPU-seconds (4.0 CPU-hours), each bench's share being the sum of its ngspice or command runs' wall times:
 
 | bench | runs | CPU time |
 |---|---|---|
-| cal | 183 | 8503 s |
-| tempco | 33 | 4661 s |
-| startup | 69 | 1738 s |
-| whole | 6 | 755 s |
-| untrimmed | 90 | 740 s |
-| cal_offset | 6 | 318 s |
-| supply_step | 3 | 234 s |
-| dac | 3 | 120 s |
-| idle | 1 | 53 s |
-| line | 3 | 50 s |
-| stab | 3 | 18 s |
-| stab_schematic | 3 | 12 s |
-| pd_current | 3 | 11 s |
-| release | 4 | 7 s |
+| cal | 183 | 7017 s |
+| tempco | 33 | 4021 s |
+| startup | 69 | 1357 s |
+| untrimmed | 90 | 722 s |
+| whole | 12 | 533 s |
+| cal_offset | 6 | 284 s |
+| supply_step | 3 | 191 s |
+| flow | 1 | 119 s |
+| dac | 3 | 108 s |
+| model | 1 | 75 s |
+| line | 3 | 42 s |
+| idle | 1 | 37 s |
+| stab | 3 | 15 s |
+| ctrl | 1 | 15 s |
+| pd_current | 3 | 12 s |
+| stab_schematic | 3 | 11 s |
+| release | 4 | 6 s |
+| ctrl_reset | 1 | under 1 s |
 
-The extracted core, amplifier and DAC make the runs slower: the schematic run of the same commit took 7158 s for cal and 13,421 s for all benches. The tempco bench powers the chip up 14 times a sample, 40 us each; at ss, 1.62 V a slow sample runs some points again over 100 us (`make tempco-mismatch` below).
+The faults took 67 s more. The tempco bench powers the chip up 14 times a sample, 40 us each; at ss, 1.62 V a slow sample runs some points again over 100 us (`make tempco-mismatch` above).
 
 ## Layout
 
@@ -175,7 +249,7 @@ The SDC puts the 1 MHz clock on clk and gives the analog side half the period at
 | figure | what it counts | result |
 |---|---|---|
 | violations | detailed-routing DRC, nets that break the antenna rule, max slew, capacitance and fanout at both corners | 0 |
-| slack_slow_ns | worst setup or hold slack at the slow corner | 0.256 ns |
-| slack_fast_ns | worst setup or hold slack at the fast corner | 0.132 ns |
+| slack_slow_ns | worst setup or hold slack at the slow corner | 0.226 ns |
+| slack_fast_ns | worst setup or hold slack at the fast corner | 0.112 ns |
 
-The routed block has 36 flip-flops and 301 cells besides fill and taps, at 38% utilisation of a 7200 um2 die. The port budgets leave about 494 ns of setup slack, so both slack figures are hold checks, the worst being the removal check from the reset synchroniser's output to the search registers. `make flow` took 111 s and 158 CPU-seconds on two threads of an 8-core machine.
+In the run of 257c67a synthesis gave 37 flip-flops in 237 cells, placed on a 7200 um2 die. The port budgets leave about 494 ns of setup slack, so both slack figures are hold checks, the worst being the removal check from the reset synchroniser's output to the search registers. The flow bench took 119 s of wall time on two threads.
