@@ -1,6 +1,6 @@
 # The second search could not reach the nearest code at large offsets
 
-The controller bench (`tclsh benches/ctrl.tcl`) runs the controller through d_cosim against the Verilog-A model, with one amplifier offset for each of the 64 codes, chosen so that the null of the second search lies near the middle of that code. With the first controller (a 6-bit search, then a 3-bit search over the eight codes from four below its result), every trial decided as the model answers, but for codes 1 to 7 and 47 to 55 the calibration ended 1 to 5 codes above the code nearest the model's null. The bench printed 16 failures and 48 codes checked, against 0 and 64.
+The controller bench (`tclsh benches/ctrl.tcl`) runs the controller through d_cosim against the Verilog-A model, with one amplifier offset for each of the 64 codes, chosen so that the null of the second search lies near the middle of that code. With the first controller (a 6-bit search, then a 3-bit search over the eight codes from four below its result), in the bench's run at commit 75f16fb, every trial decided as the model answers, but for codes 1 to 7 and 47 to 55 the calibration ended 1 to 5 codes above the code nearest the model's null. The bench printed 16 failures and 48 codes checked, against 0 and 64.
 
 Cause: the first search runs with VG held at the untrimmed core current, and the offset moves that current by about 1.5% a millivolt. A positive offset raises it, so the first search's steps are too large and it stops short of the null below mid-scale. A negative offset lowers it, so the steps are too small and the search runs past the null above mid-scale. In both cases the first result lies at or above the nearest code.
 
