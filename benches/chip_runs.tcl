@@ -35,11 +35,17 @@ proc run_deck {name text} {
     if {[regexp -line {^.*(Error|error:).*$} $log line]} {
         fail "ngspice $name: $line"
     }
-    set figures {}
-    foreach {all key value} [regexp -all -inline -line {^(\w+)\s+=\s+(\S+)\s*$} $log] {
-        dict set figures $key $value
+    return [figures_in $log]
+}
+
+# Compiles model/watrim.va into the run folder and returns the library's path.
+proc compile_model {root} {
+    global dir
+    set osdi [file join $dir watrim.osdi]
+    if {[catch {exec openvaf [file join $root model watrim.va] -o $osdi 2>@1} message] || ![file exists $osdi]} {
+        fail "openvaf: $message"
     }
-    return $figures
+    return $osdi
 }
 
 # The chip with its controller, the trim code forced or from the controller, and the loads.

@@ -3,6 +3,7 @@
 set script_name ctrl
 source [file join [file dirname [info script]] wrdata.tcl]
 source [file join [file dirname [info script]] ctrl_check.tcl]
+source [file join [file dirname [info script]] chip_runs.tcl]
 
 set root [pwd]
 set library [file join $root build ctrl watrim_ctrl.so]
@@ -13,9 +14,7 @@ set dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [file join $
 file mkdir $dir
 set vdd 1.8
 
-if {[catch {exec openvaf [file join $root model watrim.va] -o [file join $dir watrim.osdi] 2>@1} message]} {
-    fail "openvaf: $message"
-}
+compile_model $root
 
 # CASES
 # Offsets in mV that put the null of the second pass near the centre of each code, with the

@@ -203,10 +203,7 @@ if {[dict get $settled chip_drift_max] > 1e-4} {
 set chip [read_table [file join $dir chip.dat]]
 
 # MODEL
-set osdi [file join $dir watrim.osdi]
-if {[catch {exec openvaf [file join $root model watrim.va] -o $osdi 2>@1} message] || ![file exists $osdi]} {
-    fail "openvaf: $message"
-}
+set osdi [compile_model $root]
 set parameters [list \
     tnom_c=$tnom emission=$emission veb0=$veb0 veb_gap=$veb_gap veb_curvature=$veb_curvature \
     r1_nom=$resistance(r1) r2_nom=$resistance(r2) r_tc1=$tc1(r2) r_tc2=$tc2(r2) tap=$tap \

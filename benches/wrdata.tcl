@@ -73,3 +73,16 @@ proc column {table name} {
     }
     return [lmap row $rows {lindex $row $index}]
 }
+
+# Figures printed as "name = value", one a line.
+proc figures_in {text} {
+    set figures {}
+    foreach {all key value} [regexp -all -inline -line {^(\w+)\s+=\s+(\S+)\s*$} $text] {
+        dict set figures $key $value
+    }
+    return $figures
+}
+
+proc read_figures {path} {
+    figures_in [slurp $path]
+}

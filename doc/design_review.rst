@@ -165,5 +165,5 @@ amplifier and DAC extracted) for the final figure.
    * - 22
      - An amplifier offset beyond about -12 mV or +19 mV leaves the calibration one to five codes above the nearest code: the first search runs with VG held at the untrimmed current, which the offset moves by 1.5% a millivolt, so its steps are wrong and it ends up to 12 codes above the null, out of reach of the second search's window (four below to three above)
      - medium
-     - The first search decides bits 5 to 1 only and the second searches 4 bits over the sixteen codes from 12 below its result to 3 above. Both searches together keep nine trials, so the calibration takes the same 45 clocks. The controller bench ends on the model's nearest code for every one of the 64 codes. Details in doc/failures.
+     - The first search decides bits 5 to 1 only and the second searches 4 bits over the sixteen codes from 12 below its result to 3 above. Both searches together keep nine trials, so the calibration takes the same 45 clocks. The controller bench (against the model, `make test` of commit 257c67a) ends on the model's nearest code for every one of the 64 codes, and the cal_offset bench (extracted, same run) gives code_error_steps 0 at every corner. Details in doc/failures.
      - ctrl bench (ctrl_bench_failures, ctrl_bench_codes); cal, cal_offset and whole on the transistors

@@ -3,6 +3,7 @@
 #   tclsh model/yield.tcl ?draws? ?seed? ?spec folder of a signoff run?
 set script_name yield
 source [file join [file dirname [info script]] .. benches wrdata.tcl]
+source [file join [file dirname [info script]] .. benches chip_runs.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set draws [expr {$argc > 0 ? [lindex $argv 0] : 20000}]
@@ -17,14 +18,6 @@ foreach tool {ngspice openvaf} {
     if {[auto_execok $tool] eq ""} {
         fail "$tool is not on PATH"
     }
-}
-
-proc figures {path} {
-    set figures {}
-    foreach {all key value} [regexp -all -inline -line {^(\w+)\s+=\s+(\S+)} [slurp $path]] {
-        dict set figures $key $value
-    }
-    return $figures
 }
 
 proc need {figures key path} {
@@ -87,14 +80,14 @@ if {[llength $untrimmed] < 10 || [llength $calibrated] < 10} {
 set offsets {}
 foreach folder $untrimmed {
     set path [file join $folder run.log]
-    lappend offsets [need [figures $path] offset_initial_mv $path]
+    lappend offsets [need [read_figures $path] offset_initial_mv $path]
 }
 set means {}
 set residuals {}
 set shares {}
 foreach folder $calibrated {
     set path [file join $folder run.log]
-    set found [figures $path]
+    set found [read_figures $path]
     set values [lmap output $outputs {need $found $output $path}]
     set average [mean $values]
     lappend means $average
@@ -125,10 +118,7 @@ set sigma_copy [sigma $copy_errors]
 # with VG held at the current of code 32, the loop closed on that code, then four bits over the
 # sixteen codes from 12 below it with VG held at the corrected current. The loop closed on a code
 # is found by setting iheld to the model's own core current until it stops moving.
-set osdi [file join $dir watrim.osdi]
-if {[catch {exec openvaf [file join $root model watrim.va] -o $osdi 2>@1} message] || ![file exists $osdi]} {
-    fail "openvaf: $message"
-}
+set osdi [compile_model $root]
 proc set_code {expression} {
     set lines [list "let code_now = $expression"]
     foreach bit {0 1 2 3 4 5} {
@@ -198,17 +188,8 @@ lappend deck {*}[close_loop] \
     "setscale draw_all" "set wr_singlescale" "set wr_vecnames" \
     "wrdata [file join $dir draws.dat] [lmap vector [lrange $columns 1 end] {string cat $vector _all}]" \
     "quit" ".endc" ".end" ""
-set path [file join $dir yield.sp]
-set channel [open $path w]
-puts -nonewline $channel [join $deck "\n"]
-close $channel
 set started [clock seconds]
-if {[catch {exec ngspice -b $path > [file join $dir yield.log] 2>@1} message]} {
-    fail "ngspice: $message"
-}
-if {[regexp -line {^.*(Error|error:).*$} [slurp [file join $dir yield.log]] line]} {
-    fail "ngspice: $line"
-}
+run_deck yield [join $deck "\n"]
 set seconds [expr {[clock seconds] - $started}]
 
 # DISTRIBUTIONS

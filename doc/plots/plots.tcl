@@ -17,14 +17,6 @@ set corners {tt ss_cold ff_hot}
 set titles {tt "tt, 1.8 V, 27 C" ss_cold "ss, 1.62 V, -40 C" ff_hot "ff, 1.98 V, 85 C"}
 set swept {tt "tt, 1.8 V" ss_cold "ss, 1.62 V, high R" ff_hot "ff, 1.98 V, low R"}
 
-proc figures {path} {
-    set figures {}
-    foreach {all key value} [regexp -all -inline -line {^(\w+)\s+=\s+(\S+)} [slurp $path]] {
-        dict set figures $key $value
-    }
-    return $figures
-}
-
 # Writes rows of numbers for gnuplot and returns the path.
 proc table {name rows} {
     set path [file join $::work $name.dat]
@@ -71,7 +63,7 @@ set chip [read_table [file join $spec model tt chip.dat]]
 set model [read_table [file join $spec model tt model.dat]]
 set chip_path [table model_chip [lmap t [column $chip temperature] i [column $chip isrc] {list $t [expr {1e6 * $i}]}]]
 set model_path [table model_model [lmap t [column $model temperature] i [column $model isrc] {list $t [expr {1e6 * $i}]}]]
-set agreement [figures [file join $spec model tt command.log]]
+set agreement [read_figures [file join $spec model tt command.log]]
 if {![dict exists $agreement iout_error_pct]} {
     fail "the model run printed no iout_error_pct"
 }
@@ -114,7 +106,7 @@ plot [join $lines ", "]"
 # The cal bench's mismatch samples at every corner, and the model's yield run, each as a share.
 set residuals {}
 foreach folder [concat {*}[lmap corner $corners {glob -nocomplain -directory [file join $spec cal] ${corner}_sample_*}]] {
-    set found [figures [file join $folder run.log]]
+    set found [read_figures [file join $folder run.log]]
     if {![dict exists $found offset_signed_mv]} {
         fail "$folder/run.log has no offset_signed_mv"
     }
@@ -131,7 +123,7 @@ foreach value $residuals {
 set rows [lmap bin [lsort -integer [dict keys $counts]] {
     list [expr {($bin + 0.5) * $width}] [expr {double([dict get $counts $bin]) / [llength $residuals]}]}]
 set samples_path [table residual_samples $rows]
-set summary [figures [file join $yield summary.txt]]
+set summary [read_figures [file join $yield summary.txt]]
 foreach key {draws draw_seed} {
     if {![dict exists $summary $key]} {
         fail "$yield/summary.txt has no $key"

@@ -231,7 +231,7 @@ The core, the amplifier and the trim DAC are drawn in Magic by one Tcl script ea
 | err_amp | input pair ABBA in its own n-well on CS; loads ABBAAB beside M6 in one row; 53 x 53 um MIM beside | 8734 um2 | 687 fF | input offset -0.30 mV (within +-1 mV), ss_cold |
 | trim_dac | one column of 63 unit sinks, the diodes and the half-step unit, every group mirrored about the centre, dummies at both ends; switches beside | 9982 um2 | 505 fF | step error 0.24% (2%), ff_hot |
 
-Areas, wiring capacitance and the block rows come from `signoff run` of each analog configuration. The pictures in doc/layout/ are drawn from the GDS by doc/layout/layout_png.py (KLayout's Python module).
+Areas, wiring capacitance and the block rows come from `signoff run` of each analog configuration, extracted, in `make test` of commit fc76e27 (the same as in the runs of 32fd316 and 257c67a). The pictures in doc/layout/ are drawn from the GDS by doc/layout/layout_png.py (KLayout's Python module).
 
 A layout fault is planted by tests/faults/q2_emitter_open.patch, which leaves one Q2 emitter off the E2 ring; the bg_core configuration's LVS catches it.
 

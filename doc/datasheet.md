@@ -26,13 +26,13 @@ watrim is a 10 uA bias generator for the receive chain of a SKY130 radio. A curr
 - EN must be held low until VDD is within range. With EN tied to a slowly rising supply the core starts, but the calibration would run below the amplifier's headroom and is not supported.
 - CLK must run from EN to READY. Without a clock the controller stays at code 32 with the loop closed, so the outputs carry the untrimmed current. A clock that stops during a search leaves the loop open with VG held on its own capacitance, and the code is not finished until the clock returns.
 - The outputs are valid from READY, and within 1% of their final value at most 80 us after EN (settling row). The code is held until EN falls.
-- With EN low the supply current is below 0.5 uA (pd_current row).
+- With EN low the supply current is below 0.5 uA (pd_current row, 0.20 uA at ff_hot, extracted, `make test` of commit 257c67a).
 
 ## Calibration
 
 At enable the start-up circuit kicks the core and lets go between 50% and 90% of its nominal current. Once its release has been seen for four clocks, the controller opens the loop and holds VG on its own gate capacitance, ties the amplifier's inputs together and takes the Miller capacitor out, so that the amplifier compares. Each trial has one clock with the first stage equalised and four to decide, and one extra DAC unit puts every trial half a step low, so the search ends on the code nearest the loop's null.
 
-The first search decides bits 5 to 1 with VG held at the untrimmed current. The offset moves that current by about 1.5% a millivolt, and with it the DAC's step, so the first result lies up to 12 codes above the nearest code at the ends of the trim range. The loop is closed on that code for three clocks, so that VG follows the corrected current, and a second search of 4 bits covers the sixteen codes from 12 below the first result to 3 above. The loop is then closed for good and READY rises. The two searches take nine trials of five clocks each, and the whole sequence about 60 clocks from the release.
+The first search decides bits 5 to 1 with VG held at the untrimmed current. The offset moves that current by about 1.5% a millivolt, and with it the DAC's step, so the first result lies up to 12 codes above the nearest code at the ends of the trim range (controller bench against the model, `make test` of commit 257c67a). The loop is closed on that code for three clocks, so that VG follows the corrected current, and a second search of 4 bits covers the sixteen codes from 12 below the first result to 3 above. The loop is then closed for good and READY rises. The two searches take nine trials of five clocks each, and the whole sequence about 60 clocks from the release.
 
 Calibration removes the amplifier's offset only. The mismatch of M1 against M2, of one divider's tap ratio against the other's and of each output's copy stays in the output, and sets the output spread after calibration.
 
@@ -123,6 +123,8 @@ The model carries the calibration over many parts. With the amplifier's offset d
 ## Layout
 
 The core, the amplifier and the trim DAC are drawn in Magic and pass DRC (KLayout and Magic) and netgen LVS. The controller is placed and routed by the stock OpenROAD flow on sky130hd.
+
+Areas from `signoff run` of each block's analog configuration (extracted, `make test` of commit fc76e27):
 
 | block | area |
 |---|---|
