@@ -1,5 +1,6 @@
 set script_name flow
 source [file join [file dirname [info script]] wrdata.tcl]
+source [file join [file dirname [info script]] chip_runs.tcl]
 
 foreach name {FLOW_HOME PDK_ROOT} {
     if {![info exists env($name)]} {
@@ -13,12 +14,6 @@ if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
     set dir [file join $root build flow]
 }
 set threads 2
-
-proc spit {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
 
 proc tail {path {count 30}} {
     if {![file readable $path]} {
