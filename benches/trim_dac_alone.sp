@@ -1,4 +1,4 @@
-* trim_dac alone: code steps of the differential output current
+* trim_dac alone: code steps of the differential output current, and the half-step unit of compare mode
 
 * SUPPLY AND BIAS
 * VG and VCP keep their distance below VDD from the calibrated chip at tt (VG 0.542 V,
@@ -8,10 +8,12 @@ vvg vg 0 {vdd - 1.258}
 vvcp vcp 0 {vdd - 0.830}
 vouta outa 0 0.45
 voutb outb 0 0.45
-vcmp cmpmode 0 0
+bcmp cmpmode 0 v = {vdd}*v(compare)
+vcompare compare 0 0
 
 * CODE
-* A dc sweep of vcode over the integers steps the bits, so one run scans every code.
+* A dc sweep of vcode over the integers steps the bits, so one run scans every code,
+* first with CMPMODE low and then with it high.
 vcode code 0 0
 bd0 d0 0 v = {vdd}*(floor((v(code) + 0.5)/1) - 2*floor((v(code) + 0.5)/2))
 bd1 d1 0 v = {vdd}*(floor((v(code) + 0.5)/2) - 2*floor((v(code) + 0.5)/4))
@@ -31,19 +33,32 @@ xdac vdd 0 vg vcp d0 d1 d2 d3 d4 d5 d0_b d1_b d2_b d3_b d4_b d5_b outa outb cmpm
 
 .control
 set num_threads=1
-dc vcode 0 63 1
+dc vcode 0 63 1 vcompare 0 1 1
 
 * FIGURES
 * The differential current into the block moves by two units per code. Every step is
-* compared with the mean step over the whole scan.
-let idiff = i(vouta) - i(voutb)
+* compared with the mean step over the whole scan, in both modes. In compare mode one
+* more unit on OUTB must put every code half a step below its normal-mode value.
+let idiff_all = i(vouta) - i(voutb)
+let idiff = idiff_all[0,63]
+let idiff_cmp = idiff_all[64,127]
 let steps = idiff[1,63] - idiff[0,62]
+let steps_cmp = idiff_cmp[1,63] - idiff_cmp[0,62]
 let mean_step = (idiff[63] - idiff[0])/63
-let step_error_pct = 100*vecmax(abs(steps/mean_step - 1))
+let step_error_normal_pct = 100*vecmax(abs(steps/mean_step - 1))
+let step_error_cmp_pct = 100*vecmax(abs(steps_cmp/mean_step - 1))
+let half_step_error_pct = 100*vecmax(abs((idiff - idiff_cmp)/(mean_step/2) - 1))
+let step_error_pct = step_error_normal_pct
+if step_error_cmp_pct > step_error_pct
+  let step_error_pct = step_error_cmp_pct
+end
+if half_step_error_pct > step_error_pct
+  let step_error_pct = half_step_error_pct
+end
 let unit_na = 1e9*abs(mean_step)/2
 let outa_code0_na = 1e9*i(vouta)[0]
 let outa_code63_na = 1e9*i(vouta)[63]
-print step_error_pct unit_na outa_code0_na outa_code63_na
+print step_error_normal_pct step_error_cmp_pct half_step_error_pct step_error_pct unit_na outa_code0_na outa_code63_na
 quit
 .endc
 .end

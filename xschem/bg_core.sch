@@ -65,7 +65,7 @@ C {sky130_fd_pr/pnp_05v5.sym} 60 -80 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 
 C {lab_pin.sym} 80 -110 0 1 {name=l21 lab=A}
 C {lab_pin.sym} 40 -80 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 80 -50 0 1 {name=l23 lab=VSS}
-T {one unit, centre of the 3x3 array} 100 -130 0 0 0.2 0.2 {}
+T {one unit, centre of the 5 x 5 array (3 x 3 with a dummy ring)} 100 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} 460 -80 0 0 {name=Q2[7:0] model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 -110 0 1 {name=l24 lab=E2}
 C {lab_pin.sym} 440 -80 0 0 {name=l25 lab=VSS}
