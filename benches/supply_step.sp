@@ -21,6 +21,9 @@ vsnk2 snk2 0 pwl(0 0 {tramp} {vdd/2+0.1})
 set num_threads=1
 save i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc4) i(vsnk1) i(vsnk2) v(ready) v(vdd) xdut.xana.vg xdut.xana.vcp
 run
+set wr_singlescale
+set wr_vecnames
+wrdata step.dat v(vdd) i(vsrc1) i(vsnk1) xdut.xana.vg
 
 * EVENT TIMES
 * Counted back from the end: 5 us of 1 MHz, 30 us of 100 kHz, then each step 10 us apart.
