@@ -189,4 +189,43 @@ set ylabel 'phase (deg)'
 plot [join $phase ", "]
 unset multiplot"
 
+# SUPPLY SENSITIVITY
+# AC on VDD with the loop closed on code 32, as a share of the output's own current per volt.
+set lines {}
+foreach corner $corners {
+    set data [read_table [file join $spec supply_ac $corner supply_ac.dat]]
+    set path [table supply_ac_$corner [lmap f [column $data frequency] s [column $data src_pct_per_v] {list $f $s}]]
+    lappend lines "'$path' using 1:2 with lines title '[dict get $titles $corner]'"
+}
+plot supply_sensitivity "extracted core, amplifier and DAC, supply_ac bench" "set title 'SRC1 change per volt of supply, code 32 held'
+set logscale xy
+set format x '%.0e'
+set xlabel 'frequency (Hz)'
+set ylabel 'sensitivity (%/V)'
+plot [join $lines ", "]"
+
+# SUPPLY STEP AND RIPPLE
+# From 2 us before the up step to the end of the run, SRC1 against its level before the step.
+set data [read_table [file join $spec supply_step tt step.dat]]
+set times [column $data time]
+set end [lindex $times end]
+set start [expr {$end - 57e-6}]
+set rows {}
+foreach t $times vdd [column $data v(vdd)] current [column $data i(vsrc1)] {
+    if {$t >= $start} {
+        lappend rows [list [expr {1e6 * ($t - $start)}] $vdd [expr {1e6 * $current}]]
+    }
+}
+set step_path [table supply_step $rows]
+plot supply_step "extracted core, amplifier and DAC, supply_step bench" "set title 'tt: 100 mV supply steps in 10 ns, then 20 mV ripple at 100 kHz and 1 MHz'
+set multiplot layout 2,1
+set xlabel ''
+set ylabel 'VDD (V)'
+plot '$step_path' using 1:2 with lines title 'VDD'
+unset title
+set xlabel 'time from 2 us before the up step (us)'
+set ylabel 'SRC1 (uA)'
+plot '$step_path' using 1:3 with lines title 'SRC1'
+unset multiplot"
+
 puts "plots written to $here"
