@@ -58,6 +58,7 @@ vsrc3 src3 0 pwl(0 0 {tramp} {vdd/2-0.1})
 vsrc4 src4 0 pwl(0 0 {tramp} {vdd/2-0.1})
 vsnk1 snk1 0 pwl(0 0 {tramp} {vdd/2+0.1})
 vsnk2 snk2 0 pwl(0 0 {tramp} {vdd/2+0.1})
+.option klu
 .tran 100n 120u uic
 
 * RESIDUAL, CODE AND READY
@@ -89,6 +90,8 @@ bdiff offset_mv 0 v = 1000*(v(inb) - v(ina))
 
 .control
 set num_threads=1
+* Restores the analog trtol of 7, as the cal bench does.
+set xtrtol=7
 save v(inb) v(ina) i(vsrc1) v(ready) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(offset_mv)
 run
 quit

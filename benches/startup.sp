@@ -15,7 +15,13 @@ vsrc3 src3 0 pwl(0 0 {tramp} {vdd/2-0.1})
 vsrc4 src4 0 pwl(0 0 {tramp} {vdd/2-0.1})
 vsnk1 snk1 0 pwl(0 0 {tramp} {vdd/2+0.1})
 vsnk2 snk2 0 pwl(0 0 {tramp} {vdd/2+0.1})
-.tran {tramp/2000} {tramp+60u} uic
+
+* TIME STEP
+* The kick devices' gates discharge with a slow tail, which the default chgtol of 1e-14 C does not
+* follow once the step grows, so release_na would read low. With chgtol at 1e-16 C the step may
+* grow to 100 ns after a short ramp and both figures match a run limited to 2.5 ns.
+.option klu chgtol=1e-16
+.tran {tramp/2000} {tramp+60u} 0 {max(tramp/2000, 100n)} uic
 
 .control
 set num_threads=1

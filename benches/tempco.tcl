@@ -16,13 +16,17 @@ set dir $env(SIGNOFF_DIR)
 source [file join [file dirname [info script]] chip_runs.tcl]
 
 # DECK
-set common [chip_deck "watrim tempco run" $root]
+# The calibration run restores the analog trtol of 7, which ngspice cuts to 1 for XSPICE devices.
+# It finds the same code, and its output moves by less than 0.0001%. The steps keep 1, because at
+# 7 the box figure moved by up to 0.012 ppm/C.
+set common [join [list [chip_deck "watrim tempco run" $root] ".option klu"] "\n"]
 
 # CALIBRATION AT 27 C
 set calibrate [join [list $common \
     ".param force=0 code=0 clkon=1" \
     ".control" \
     "set num_threads=1" \
+    "set xtrtol=7" \
     "option temp=27" \
     "save i(vsrc1) v(ready) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) xana.ina xana.inb" \
     "tran 100n 120u uic" \

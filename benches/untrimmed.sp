@@ -11,6 +11,8 @@
 
 .control
 set num_threads=1
+* Restores the analog trtol of 7, as the cal bench does.
+set xtrtol=7
 save i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc4) i(vsnk1) i(vsnk2) v(ready) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) xdut.xana.ina xdut.xana.inb
 run
 quit

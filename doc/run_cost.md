@@ -1,0 +1,72 @@
+# Sign-off run cost
+
+Nearly all of the sign-off run's CPU time goes into transient runs of the whole chip: the analog top at transistor level, the controller through d_cosim and 25 kit buffers and inverters. In a cal run at tt, 30 of the 42 s are spent evaluating devices, 8 s factoring and solving the matrix, and 1731 of 8615 time points are rejected. Two ngspice settings drive that cost, and neither is needed for the figures that most benches read:
+
+- ngspice uses its old Sparse 1.3 solver unless asked for KLU.
+- With any XSPICE device in the netlist, ngspice cuts the truncation error tolerance trtol from 7 to 1 for the whole circuit. In that cal run it takes 6883 accepted time points and 35,701 iterations, against 4507 and 20,672 at 7.
+
+The start-up bench has no XSPICE devices, but its step was held at tramp/2000 (5 ns after a 10 us ramp) for the 60 us after the ramp.
+
+## Changes
+
+| bench | change | runs |
+|---|---|---|
+| cal | KLU, trtol 7; vg_droop moved to the whole bench, so the three runs without mismatch are no longer made | 180 (183) |
+| tempco | KLU in both runs, trtol 7 in the calibration run at 27 C; the temperature steps keep trtol 1 | 33 |
+| startup | KLU, chgtol 1e-16 C, step up to max(tramp/2000, 100 ns) | 69 |
+| untrimmed | KLU, trtol 7 | 90 |
+| cal_offset | KLU, trtol 7 | 6 |
+| whole | KLU; prints vg_droop_mv, which the vg_droop row reads at the 10 us ramp | 12 |
+| idle, line, supply_step | KLU, through the shared chip fixture | 1, 3, 3 |
+
+The whole bench at the 10 us ramp runs exactly the cal bench's old nominal transient up to 100 us, so vg_droop is the same figure (0.179344 mV at tt, 0.225551 mV at ss_cold, both runs). trtol is restored with `set xtrtol=7` in each deck's control block. The whole bench and the tempco steps keep trtol 1 because their figures moved with it (doc/failures, "The whole bench needs the XSPICE trtol of 1"), and the start-up bench needs the smaller chgtol (doc/failures, "A longer start-up step alone lost the kick current's tail").
+
+## Before and after
+
+Each pair ran with `signoff sim ... -j 1` on the same points, before on the tree of bbe55a9 and after on these benches, on a shared machine. Core, amplifier and DAC are extracted as in the sign-off run.
+
+| bench | points | before | after |
+|---|---|---|---|
+| cal | tt, 2 samples | 196 s (5 runs) | 75 s (4 runs) |
+| cal | ss_cold, 3 samples | 308 s (7 runs) | 94 s (6 runs) |
+| tempco | tt, nominal and 2 samples | 395 s | 242 s |
+| tempco | ss_cold, nominal and 2 samples | 466 s | 335 s |
+| startup | tt and ss_cold, 3 ramps and 3 samples | 186 s | 36 s |
+| untrimmed | tt and ss_cold, 3 samples | 39 s | 31 s |
+| cal_offset | tt and ss_cold, both offsets | 174 s | 85 s |
+| whole | tt and ss_cold, both ramps | 355 s | 305 s |
+
+Every figure that a row reads stayed within these bounds on the same points:
+
+| figure | largest change | bound |
+|---|---|---|
+| offset_residual_mv, offset_initial_mv | 0.000004 mV | 0.01 mV |
+| forced_residual_mv | 0.0009 mV (ss_cold, +10.5 mV) | 0.01 mV |
+| code, ready_ok, code_error_steps | none | none |
+| output currents | 0.00015% | 0.01% |
+| sigma/mean of the outputs | 0.0000014 | 0.00001 |
+| tempco_ppm | none | 0.001 ppm/C |
+| same_sample_pct | 0.0001% | 0.001% |
+| settle_us, iout_err_pct, vg_droop_mv | none | none |
+| start_us | 0.005 us | 0.1 us |
+| release_na | 0.0023 nA, tt with the 200 us ramp | 0.01 nA |
+
+The release current with the 200 us ramp at tt rose from 0.00018 to 0.00243 nA, the value of the 10 us ramp, because the old step lost the kick current's tail there too. The row's worst case (0.00703 nA at ff_hot) is unchanged.
+
+## Estimate
+
+Scaling each bench's CPU time in the sign-off run of 257c67a by the ratio above (supply_step 0.90 and idle 0.83 from single runs), the sign-off run of signoff/watrim.toml comes to about 7,500 CPU-seconds against 14,565, or about 16 minutes on 8 cores:
+
+| bench | before | estimate |
+|---|---|---|
+| cal | 7017 s | 2780 s |
+| tempco | 4021 s | 2690 s |
+| startup | 1357 s | 260 s |
+| untrimmed | 722 s | 570 s |
+| whole | 533 s | 460 s |
+| cal_offset | 284 s | 140 s |
+| supply_step | 191 s | 170 s |
+| other benches | 440 s | 430 s |
+| total | 14,565 s | 7,500 s |
+
+The next sign-off run records the measured figure in the README.
