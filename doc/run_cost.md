@@ -19,7 +19,7 @@ The start-up bench has no XSPICE devices, but its step was held at tramp/2000 (5
 | whole | KLU; prints vg_droop_mv, which the vg_droop row reads at the 10 us ramp | 12 |
 | idle, line, supply_step | KLU, through the shared chip fixture | 1, 3, 3 |
 
-The whole bench at the 10 us ramp runs exactly the cal bench's old nominal transient up to 100 us, so vg_droop is the same figure (0.179344 mV at tt, 0.225551 mV at ss_cold, both runs). trtol is restored with `set xtrtol=7` in each deck's control block. The whole bench and the tempco steps keep trtol 1 because their figures moved with it (doc/failures, "The whole bench needs the XSPICE trtol of 1"), and the start-up bench needs the smaller chgtol (doc/failures, "A longer start-up step alone lost the kick current's tail").
+The whole bench at the 10 us ramp runs exactly the cal bench's old nominal transient up to 100 us, so vg_droop is the same figure (0.179344 mV at tt, 0.225551 mV at ss_cold, both runs). trtol is restored with `set xtrtol=7` in each deck's control block. The whole bench and the tempco steps keep trtol 1 because their figures moved with it (doc/failures, "The whole bench and the tempco steps need the XSPICE trtol of 1"), and the start-up bench needs the smaller chgtol (doc/failures, "A longer start-up step alone lost the kick current's tail").
 
 ## Before and after
 
