@@ -15,8 +15,8 @@
 
 .control
 set num_threads=1
-* ngspice cuts trtol from 7 to 1 for the XSPICE controller. The settled figures read here
-* agree within 0.01% at 7 in half the time, so the default is restored.
+* ngspice cuts trtol from 7 to 1 for the XSPICE controller. At 7 the settled figures read here
+* agree within 0.01% and the run takes less than half the time, so the default is restored.
 set xtrtol=7
 save i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc4) i(vsnk1) i(vsnk2) v(ready) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) xdut.xana.ina xdut.xana.inb
 run

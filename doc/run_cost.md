@@ -19,7 +19,7 @@ The start-up bench has no XSPICE devices, but its step was held at tramp/2000 (5
 | whole | KLU; prints vg_droop_mv, which the vg_droop row reads at the 10 us ramp | 12 |
 | idle, line, supply_step | KLU, through the shared chip fixture | 1, 3, 3 |
 
-The whole bench at the 10 us ramp runs exactly the cal bench's old nominal transient up to 100 us, so vg_droop is the same figure (0.179344 mV at tt, 0.225551 mV at ss_cold, both runs). trtol is restored with `set xtrtol=7` in each deck's control block. The whole bench and the tempco steps keep trtol 1 because their figures moved with it (doc/failures, "The whole bench and the tempco steps need the XSPICE trtol of 1"), and the start-up bench needs the smaller chgtol (doc/failures, "A longer start-up step alone lost the kick current's tail").
+The whole bench at the 10 us ramp runs exactly the cal bench's old nominal transient up to 100 us, so vg_droop is the same figure in both (0.179344 mV at tt, 0.225551 mV at ss_cold, 0.140009 mV at ff_hot). trtol is restored with `set xtrtol=7` in each deck's control block. The whole bench and the tempco steps keep trtol 1 because their figures moved with it (doc/failures, "The whole bench and the tempco steps need the XSPICE trtol of 1"), and the start-up bench needs the smaller chgtol (doc/failures, "A longer start-up step alone lost the kick current's tail").
 
 ## Before and after
 
@@ -44,18 +44,21 @@ Every figure that a row reads stayed within these bounds on the same points:
 | forced_residual_mv | 0.0009 mV (ss_cold, +10.5 mV) | 0.01 mV |
 | code, ready_ok, code_error_steps | none | none |
 | output currents | 0.00015% | 0.01% |
+| iout_err_pct of the untrimmed bench | 0.0002 points | 0.01 points |
 | sigma/mean of the outputs | 0.0000014 | 0.00001 |
 | tempco_ppm | none | 0.001 ppm/C |
 | same_sample_pct | 0.0001% | 0.001% |
-| settle_us, iout_err_pct, vg_droop_mv | none | none |
+| whole bench: iout_err_pct, settle_us, vg_droop_mv | none | none |
 | start_us | 0.005 us | 0.1 us |
 | release_na | 0.0023 nA, tt with the 200 us ramp | 0.01 nA |
+
+The cal bench was also compared at ff_hot with 2 samples, where the offsets moved by 0.000001 mV and the sigma rows not at all.
 
 The release current with the 200 us ramp at tt rose from 0.00018 to 0.00243 nA, the value of the 10 us ramp, because the old step lost the kick current's tail there too. The row's worst case (0.00703 nA at ff_hot) is unchanged.
 
 ## Estimate
 
-Scaling each bench's CPU time in the sign-off run of 257c67a by the ratio above (supply_step 0.90 and idle 0.83 from single runs), the sign-off run of signoff/watrim.toml comes to about 7,500 CPU-seconds against 14,565, or about 16 minutes on 8 cores:
+Scaling each bench's CPU time in the sign-off run of 257c67a by the ratio above (supply_step 0.90 and idle 0.83 from single runs), the sign-off run of signoff/watrim.toml comes to about 7,500 CPU-seconds against 14,565, about 16 minutes on 8 cores for the benches alone:
 
 | bench | before | estimate |
 |---|---|---|
