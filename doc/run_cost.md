@@ -36,6 +36,8 @@ Each pair ran with `signoff sim ... -j 1` on the same points, before on the tree
 | cal_offset | tt and ss_cold, both offsets | 174 s | 85 s |
 | whole | tt and ss_cold, both ramps | 355 s | 305 s |
 
+The benches that only gained KLU through the chip fixture were timed as single ngspice runs of the same decks: supply_step 65.8 to 59.0 s at tt and 69.7 to 57.4 s at ss_cold, idle 38.1 to 31.8 s and 37.0 to 32.4 s, line 13.6 to 11.5 s and 13.1 to 11.4 s.
+
 Every figure that a row reads stayed within these bounds on the same points:
 
 | figure | largest change | bound |
@@ -58,7 +60,7 @@ The release current with the 200 us ramp at tt rose from 0.00018 to 0.00243 nA, 
 
 ## Estimate
 
-Scaling each bench's CPU time in the sign-off run of 257c67a by the ratio above (supply_step 0.90 and idle 0.83 from single runs), the sign-off run of signoff/watrim.toml comes to about 7,500 CPU-seconds against 14,565, about 16 minutes on 8 cores for the benches alone:
+Scaling each bench's CPU time in the sign-off run of 257c67a by the ratio above (0.86 for supply_step, idle and line), the sign-off run of signoff/watrim.toml comes to about 7,500 CPU-seconds against 14,565, about 16 minutes on 8 cores for the benches alone:
 
 | bench | before | estimate |
 |---|---|---|
@@ -68,7 +70,7 @@ Scaling each bench's CPU time in the sign-off run of 257c67a by the ratio above 
 | untrimmed | 722 s | 570 s |
 | whole | 533 s | 460 s |
 | cal_offset | 284 s | 140 s |
-| supply_step | 191 s | 170 s |
+| supply_step | 191 s | 165 s |
 | other benches | 440 s | 430 s |
 | total | 14,565 s | 7,500 s |
 
