@@ -221,7 +221,7 @@ CI runs `.ci/run`, which installs what the build uses and calls `make test`. On 
 
 The faults took 67 s more. The tempco bench powers the chip up 14 times a sample, 40 us each; at ss, 1.62 V a slow sample runs some points again over 100 us (`make tempco-mismatch` above).
 
-Since that run the transient benches use the KLU solver, and the cal, untrimmed, cal_offset and tempco calibration runs restore the trtol of 7 that ngspice lowers for XSPICE devices. The start-up bench takes longer steps with a smaller chgtol, and vg_droop is read from the whole bench, so the cal bench makes 180 runs. In matched runs at tt and ss_cold no figure that a row reads moved by more than 0.001 mV, 0.01% or 0.01 us, apart from the start-up's release current with the 200 us ramp, which the old step read low. They put the sign-off run at about 7,500 CPU-seconds. The note "Sign-off run cost" in doc/ has the runs, the bounds and the estimate for each bench.
+Since that run the transient benches use the KLU solver, and the cal, untrimmed, cal_offset and tempco calibration runs restore the trtol of 7 that ngspice lowers for XSPICE devices. The start-up bench takes longer steps with a smaller chgtol, and vg_droop is read from the whole bench, so the cal bench makes 180 runs. In matched runs at tt and ss_cold no figure that a row reads moved by more than 0.001 mV, 0.01% or 0.01 us, apart from the start-up's release current with the 200 us ramp, which the old step read low. They put the sign-off run at about 7,700 CPU-seconds. The note "Sign-off run cost" in doc/ has the runs, the bounds and the estimate for each bench.
 
 ## Layout
 

@@ -29,6 +29,8 @@ Each pair ran with `signoff sim ... -j 1` on the same points, before on the tree
 |---|---|---|---|
 | cal | tt, 2 samples | 196 s (5 runs) | 75 s (4 runs) |
 | cal | ss_cold, 3 samples | 308 s (7 runs) | 94 s (6 runs) |
+| cal | tt, 5 other samples (`--seed 7`) | 423 s (11 runs) | 182 s (10 runs) |
+| cal | ss_cold, 5 other samples (`--seed 7`) | 413 s (11 runs) | 159 s (10 runs) |
 | tempco | tt, nominal and 2 samples | 395 s | 242 s |
 | tempco | ss_cold, nominal and 2 samples | 466 s | 335 s |
 | startup | tt and ss_cold, 3 ramps and 3 samples | 186 s | 36 s |
@@ -42,7 +44,7 @@ Every figure that a row reads stayed within these bounds on the same points:
 
 | figure | largest change | bound |
 |---|---|---|
-| offset_residual_mv, offset_initial_mv | 0.000004 mV | 0.01 mV |
+| offset_residual_mv, offset_initial_mv | 0.00007 mV | 0.01 mV |
 | forced_residual_mv | 0.0009 mV (ss_cold, +10.5 mV) | 0.01 mV |
 | code, ready_ok, code_error_steps | none | none |
 | output currents | 0.00015% | 0.01% |
@@ -60,11 +62,11 @@ The release current with the 200 us ramp at tt rose from 0.00018 to 0.00243 nA, 
 
 ## Estimate
 
-Scaling each bench's CPU time in the sign-off run of 257c67a by the ratio above (0.86 for supply_step, idle and line), the sign-off run of signoff/watrim.toml comes to about 7,500 CPU-seconds against 14,565, about 16 minutes on 8 cores for the benches alone:
+Scaling each bench's CPU time in the sign-off run of 257c67a by the ratio above (0.86 for supply_step, idle and line), the sign-off run of signoff/watrim.toml comes to about 7,700 CPU-seconds against 14,565, about 16 minutes on 8 cores for the benches alone:
 
 | bench | before | estimate |
 |---|---|---|
-| cal | 7017 s | 2780 s |
+| cal | 7017 s | 2970 s |
 | tempco | 4021 s | 2690 s |
 | startup | 1357 s | 260 s |
 | untrimmed | 722 s | 570 s |
@@ -72,6 +74,6 @@ Scaling each bench's CPU time in the sign-off run of 257c67a by the ratio above 
 | cal_offset | 284 s | 140 s |
 | supply_step | 191 s | 165 s |
 | other benches | 440 s | 430 s |
-| total | 14,565 s | 7,500 s |
+| total | 14,565 s | 7,700 s |
 
 The next sign-off run records the measured figure in the README.
