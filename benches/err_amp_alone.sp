@@ -13,8 +13,9 @@ Vcmpb cmpmode_b 0 {supply}
 Veq eq 0 0
 Veqb eq_b 0 {supply}
 
-* OUT rises with INP, so the servo lowers INP while OUT is above VG.
-Eservo inp inm vg out 1e3
+* OUT rises with INP, so the servo lowers INP while OUT is above VG. The servo is bounded to
+* 0.1 V either way, because an unbounded one lets the operating point settle with OUT on a rail.
+Bservo inp 0 v = v(inm) - 0.1*tanh(3000*(v(out) - v(vg)))
 .nodeset v(out)={vg_level} v(inp)={inm_level}
 
 Xdut vdd 0 en inp inm out vpt vg loada loadb cmpmode cmpmode_b eq eq_b err_amp
