@@ -48,7 +48,7 @@ C {lab_pin.sym} 1400 100 0 0 {name=l10 lab=VPT}
 C {lab_pin.sym} 1440 130 0 1 {name=l11 lab=VT}
 C {lab_pin.sym} 1440 100 0 1 {name=l12 lab=VDD}
 T {tail: 3 PTAT units, 2.8 uA at tt} 1460 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1980 100 0 0 {name=MEN W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1980 100 0 0 {name=MEN W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -276,7 +276,7 @@ C {lab_pin.sym} 1400 2180 0 0 {name=l114 lab=ENB}
 C {lab_pin.sym} 1440 2210 0 1 {name=l115 lab=VSS}
 C {lab_pin.sym} 1440 2180 0 1 {name=l116 lab=VSS}
 T {NB and, through RX, VCN low at EN low} 1460 2220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 2440 0 0 {name=MIP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 300 2440 0 0 {name=MIP W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -284,8 +284,8 @@ C {lab_pin.sym} 320 2410 0 1 {name=l117 lab=ENB}
 C {lab_pin.sym} 280 2440 0 0 {name=l118 lab=EN}
 C {lab_pin.sym} 320 2470 0 1 {name=l119 lab=VDD}
 C {lab_pin.sym} 320 2440 0 1 {name=l120 lab=VDD}
-T {EN inverter, minimum size} 340 2480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 860 2440 0 0 {name=MIN W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {EN inverter} 340 2480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 860 2440 0 0 {name=MIN W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -293,4 +293,4 @@ C {lab_pin.sym} 880 2410 0 1 {name=l121 lab=ENB}
 C {lab_pin.sym} 840 2440 0 0 {name=l122 lab=EN}
 C {lab_pin.sym} 880 2470 0 1 {name=l123 lab=VSS}
 C {lab_pin.sym} 880 2440 0 1 {name=l124 lab=VSS}
-T {EN inverter, minimum size} 900 2480 0 0 0.2 0.2 {}
+T {EN inverter} 900 2480 0 0 0.2 0.2 {}
