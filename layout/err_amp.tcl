@@ -36,7 +36,7 @@ array set type {
     psm   {pfet_01v8     {w 1 l 0.5 nf 1 topc 0 botc 1}     1.23  1.42  {-0.395 0.395}        -0.32  0.68  -0.64  0.23}
     peq   {pfet_01v8_lvt {w 1 l 0.5 nf 1 topc 0 botc 1}     1.23  1.42  {-0.395 0.395}        -0.32  0.68  -0.64  0.23}
     peqd  {pfet_01v8_lvt {w 0.5 l 0.5 nf 1 topc 0 botc 1}   1.23  1.17  {-0.395 0.395}        -0.07  0.43  -0.39  0.23}
-    men   {pfet_01v8     {w 8 l 0.5 nf 1 topc 0 botc 1}     1.23  4.92  {-0.395 0.395}        -3.82  4.18  -4.14  0.23}
+    men   {pfet_01v8     {w 10 l 0.5 nf 4 topc 0 botc 1}    2.415 5.92  {-1.58 -0.79 0 0.79 1.58} -4.82 5.18 -5.14 1.415}
     mir   {pfet_01v8_lvt {w 12.5 l 1 nf 2 topc 0 botc 1}    2.125 7.17  {-1.29 0 1.29}        -6.07  6.43  -6.39  1.125}
     vptu  {pfet_01v8_lvt {w 25 l 2 nf 2 topc 0 botc 1}      3.125 13.42 {-2.29 0 2.29}        -12.32 12.68 -12.64 2.125}
 }
@@ -273,7 +273,7 @@ strips MIP {ENB VDD}
 gate MIP EN
 strips MOFFP {OUT VDD}
 gate MOFFP EN
-strips MEN {VDD VT}
+strips MEN {VDD VT VDD VT VDD}
 gate MEN ENB
 foreach name {MU0 MU1 MU2 MU3 MU4 MU5 MU6} drain {CS VCN CS N7 VCN CS VCN} {
     strips $name [list VT $drain VT]

@@ -48,7 +48,7 @@ C {lab_pin.sym} 1400 100 0 0 {name=l10 lab=VPT}
 C {lab_pin.sym} 1440 130 0 1 {name=l11 lab=VT}
 C {lab_pin.sym} 1440 100 0 1 {name=l12 lab=VDD}
 T {tail: 3 PTAT units, 2.8 uA at tt} 1460 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1980 100 0 0 {name=MEN W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1980 100 0 0 {name=MEN W=40 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 2000 70 0 1 {name=l13 lab=VT}
 C {lab_pin.sym} 1960 100 0 0 {name=l14 lab=ENB}
 C {lab_pin.sym} 2000 130 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 2000 100 0 1 {name=l16 lab=VDD}
-T {cuts the lvt leakage of every VPT unit at EN low} 2020 140 0 0 0.2 0.2 {}
+T {cuts the lvt leakage of the VPT units at EN low; 1 mV at 6.5 uA, because every mV here is 3% of their current} 2020 140 0 0 0.2 0.2 {}
 T {FOLDING SINKS AND THEIR BIAS} 300 290 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 360 0 0 {name=MSA[2:0] W=16 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
