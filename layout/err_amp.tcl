@@ -31,6 +31,8 @@ array set type {
     mz    {nfet_01v8     {w 1 l 6 nf 1 topc 1 botc 0}       3.98  1.395 {-3.145 3.145}        -0.655 0.345  0.62  2.98}
     ncap  {nfet_01v8     {w 10 l 10 nf 1 topc 1 botc 0}     5.98  5.895 {-5.145 5.145}        -5.155 4.845  5.12  4.98}
     sink  {nfet_01v8     {w 8 l 2 nf 2 topc 1 botc 0}       3.125 4.895 {-2.29 0 2.29}        -4.155 3.845  4.12  2.125}
+    sink8 {nfet_01v8     {w 8 l 8 nf 2 topc 1 botc 0}       9.125 4.895 {-8.29 0 8.29}        -4.155 3.845  4.12  8.125}
+    diode8 {nfet_01v8    {w 4 l 8 nf 2 topc 1 botc 0}       9.125 2.895 {-8.29 0 8.29}        -2.155 1.845  2.12  8.125}
     casc  {nfet_01v8_lvt {w 4 l 1 nf 2 topc 1 botc 0}       2.125 2.895 {-1.29 0 1.29}        -2.155 1.845  2.12  1.125}
     pair  {pfet_01v8_lvt {w 6.25 l 2 nf 4 topc 1 botc 0}    5.415 4.045 {-4.58 -2.29 0 2.29 4.58} -3.305 2.945 3.265 4.415}
     psm   {pfet_01v8     {w 1 l 0.5 nf 1 topc 0 botc 1}     1.23  1.42  {-0.395 0.395}        -0.32  0.68  -0.64  0.23}
@@ -162,18 +164,20 @@ cellname rename (UNNAMED) err_amp
 tech unlock *
 
 # NMOS ROW
-# EN inverter and power-down, the compensation switch, the two bias caps, the second-stage
-# sink with its diode in the middle, the folding sinks (A and B in ABBAAB, then the bias
-# diode), the cascodes, and the input pair in its own well.
+# EN inverter and power-down, the compensation switch, the three bias caps, the second-stage
+# sink with its diode, the folding sinks (A and B in ABBAAB, then the bias diode), the
+# cascodes, and the input pair in its own well.
 set cursor(n) 2.0
 row_cell n MIN nsm
 row_cell n MOFFN nsm
 row_cell n MZ mz
 row_cell n MCNB ncap
 row_cell n MCVN ncap
-foreach name {M7a M7b M7c MB7 M7d M7e M7f} {
-    row_cell n $name sink
-}
+row_cell n MCN7 ncap
+row_cell n M7a sink8
+row_cell n MB7 diode8
+row_cell n M7b sink8
+row_cell n M7c sink8
 foreach name {MSA0 MSB0 MSB1 MSA1 MSA2 MSB2 MBN0 MBN1 MBN2} {
     row_cell n $name sink
 }
@@ -216,7 +220,9 @@ strips MCNB {VSS VSS}
 gate MCNB NB
 strips MCVN {VSS VSS}
 gate MCVN VCN
-foreach name {M7a M7b M7c M7d M7e M7f} {
+strips MCN7 {VSS VSS}
+gate MCN7 N7
+foreach name {M7a M7b M7c} {
     strips $name {VSS OUT VSS}
     gate $name N7
 }

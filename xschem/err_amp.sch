@@ -132,165 +132,174 @@ C {lab_pin.sym} 840 880 0 0 {name=l50 lab=VCN}
 C {lab_pin.sym} 880 910 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 880 880 0 1 {name=l52 lab=VSS}
 T {holds the cascode gates} 900 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1420 880 0 0 {name=MCN7 W=10 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1440 850 0 1 {name=l53 lab=VSS}
+C {lab_pin.sym} 1400 880 0 0 {name=l54 lab=N7}
+C {lab_pin.sym} 1440 910 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 1440 880 0 1 {name=l56 lab=VSS}
+T {holds N7 against the supply} 1460 920 0 0 0.2 0.2 {}
 T {CASCODES AND PMOS MIRROR} 300 1070 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1140 0 0 {name=MCA W=8 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 1110 0 1 {name=l53 lab=MA}
-C {lab_pin.sym} 280 1140 0 0 {name=l54 lab=VCN}
-C {lab_pin.sym} 320 1170 0 1 {name=l55 lab=LOADA}
-C {lab_pin.sym} 320 1140 0 1 {name=l56 lab=VSS}
+C {lab_pin.sym} 320 1110 0 1 {name=l57 lab=MA}
+C {lab_pin.sym} 280 1140 0 0 {name=l58 lab=VCN}
+C {lab_pin.sym} 320 1170 0 1 {name=l59 lab=LOADA}
+C {lab_pin.sym} 320 1140 0 1 {name=l60 lab=VSS}
 T {lvt: a VGS below the sink bias} 340 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 1140 0 0 {name=MCB W=8 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 880 1110 0 1 {name=l57 lab=MB}
-C {lab_pin.sym} 840 1140 0 0 {name=l58 lab=VCN}
-C {lab_pin.sym} 880 1170 0 1 {name=l59 lab=LOADB}
-C {lab_pin.sym} 880 1140 0 1 {name=l60 lab=VSS}
+C {lab_pin.sym} 880 1110 0 1 {name=l61 lab=MB}
+C {lab_pin.sym} 840 1140 0 0 {name=l62 lab=VCN}
+C {lab_pin.sym} 880 1170 0 1 {name=l63 lab=LOADB}
+C {lab_pin.sym} 880 1140 0 1 {name=l64 lab=VSS}
 T {lvt: a VGS below the sink bias} 900 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 1140 0 0 {name=MMA[1:0] W=25 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1440 1110 0 1 {name=l61 lab=MA}
-C {lab_pin.sym} 1400 1140 0 0 {name=l62 lab=MA}
-C {lab_pin.sym} 1440 1170 0 1 {name=l63 lab=PA}
-C {lab_pin.sym} 1440 1140 0 1 {name=l64 lab=VDD}
+C {lab_pin.sym} 1440 1110 0 1 {name=l65 lab=MA}
+C {lab_pin.sym} 1400 1140 0 0 {name=l66 lab=MA}
+C {lab_pin.sym} 1440 1170 0 1 {name=l67 lab=PA}
+C {lab_pin.sym} 1440 1140 0 1 {name=l68 lab=VDD}
 T {diode side, weak inversion like the sinks} 1460 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 1140 0 0 {name=MMB[1:0] W=25 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2000 1110 0 1 {name=l65 lab=MB}
-C {lab_pin.sym} 1960 1140 0 0 {name=l66 lab=MA}
-C {lab_pin.sym} 2000 1170 0 1 {name=l67 lab=PB}
-C {lab_pin.sym} 2000 1140 0 1 {name=l68 lab=VDD}
+C {lab_pin.sym} 2000 1110 0 1 {name=l69 lab=MB}
+C {lab_pin.sym} 1960 1140 0 0 {name=l70 lab=MA}
+C {lab_pin.sym} 2000 1170 0 1 {name=l71 lab=PB}
+C {lab_pin.sym} 2000 1140 0 1 {name=l72 lab=VDD}
 T {mirror output: drives the second stage} 2020 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 300 1400 0 0 {name=RMA[12:0] L=47.1 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {lab_pin.sym} 300 1370 0 0 {name=l69 lab=VDD,NMA[11:0]}
-C {lab_pin.sym} 300 1430 0 0 {name=l70 lab=NMA[11:0],PA}
-C {lab_pin.sym} 280 1400 0 0 {name=l71 lab=VSS}
+C {lab_pin.sym} 300 1370 0 0 {name=l73 lab=VDD,NMA[11:0]}
+C {lab_pin.sym} 300 1430 0 0 {name=l74 lab=NMA[11:0],PA}
+C {lab_pin.sym} 280 1400 0 0 {name=l75 lab=VSS}
 T {13 units, 72 kohm: 0.1 V at 1.4 uA} 340 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 860 1400 0 0 {name=RMB[12:0] L=47.1 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {lab_pin.sym} 860 1370 0 0 {name=l72 lab=VDD,NMB[11:0]}
-C {lab_pin.sym} 860 1430 0 0 {name=l73 lab=NMB[11:0],PB}
-C {lab_pin.sym} 840 1400 0 0 {name=l74 lab=VSS}
+C {lab_pin.sym} 860 1370 0 0 {name=l76 lab=VDD,NMB[11:0]}
+C {lab_pin.sym} 860 1430 0 0 {name=l77 lab=NMB[11:0],PB}
+C {lab_pin.sym} 840 1400 0 0 {name=l78 lab=VSS}
 T {as RMA} 900 1440 0 0 0.2 0.2 {}
 T {SECOND STAGE} 300 1590 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1660 0 0 {name=M6 W=25 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 1630 0 1 {name=l75 lab=OUT}
-C {lab_pin.sym} 280 1660 0 0 {name=l76 lab=MB}
-C {lab_pin.sym} 320 1690 0 1 {name=l77 lab=VDD}
-C {lab_pin.sym} 320 1660 0 1 {name=l78 lab=VDD}
+C {lab_pin.sym} 320 1630 0 1 {name=l79 lab=OUT}
+C {lab_pin.sym} 280 1660 0 0 {name=l80 lab=MB}
+C {lab_pin.sym} 320 1690 0 1 {name=l81 lab=VDD}
+C {lab_pin.sym} 320 1660 0 1 {name=l82 lab=VDD}
 T {sized so MB balances near MA with OUT at VG} 340 1700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 860 1660 0 0 {name=M7[5:0] W=16 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 860 1660 0 0 {name=M7[2:0] W=16 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 880 1630 0 1 {name=l79 lab=OUT}
-C {lab_pin.sym} 840 1660 0 0 {name=l80 lab=N7}
-C {lab_pin.sym} 880 1690 0 1 {name=l81 lab=VSS}
-C {lab_pin.sym} 880 1660 0 1 {name=l82 lab=VSS}
-T {6 units of the diode, 5.6 uA at tt} 900 1700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 880 1630 0 1 {name=l83 lab=OUT}
+C {lab_pin.sym} 840 1660 0 0 {name=l84 lab=N7}
+C {lab_pin.sym} 880 1690 0 1 {name=l85 lab=VSS}
+C {lab_pin.sym} 880 1660 0 1 {name=l86 lab=VSS}
+T {6 times the diode, 5.6 uA at tt; L=8 so that VG follows VDD at 1 MHz} 900 1700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 1660 0 0 {name=MBP7 W=50 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1440 1630 0 1 {name=l83 lab=N7}
-C {lab_pin.sym} 1400 1660 0 0 {name=l84 lab=VPT}
-C {lab_pin.sym} 1440 1690 0 1 {name=l85 lab=VT}
-C {lab_pin.sym} 1440 1660 0 1 {name=l86 lab=VDD}
+C {lab_pin.sym} 1440 1630 0 1 {name=l87 lab=N7}
+C {lab_pin.sym} 1400 1660 0 0 {name=l88 lab=VPT}
+C {lab_pin.sym} 1440 1690 0 1 {name=l89 lab=VT}
+C {lab_pin.sym} 1440 1660 0 1 {name=l90 lab=VDD}
 T {one PTAT unit} 1460 1700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1980 1660 0 0 {name=MB7 W=16 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1980 1660 0 0 {name=MB7 W=8 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2000 1630 0 1 {name=l87 lab=N7}
-C {lab_pin.sym} 1960 1660 0 0 {name=l88 lab=N7}
-C {lab_pin.sym} 2000 1690 0 1 {name=l89 lab=VSS}
-C {lab_pin.sym} 2000 1660 0 1 {name=l90 lab=VSS}
+C {lab_pin.sym} 2000 1630 0 1 {name=l91 lab=N7}
+C {lab_pin.sym} 1960 1660 0 0 {name=l92 lab=N7}
+C {lab_pin.sym} 2000 1690 0 1 {name=l93 lab=VSS}
+C {lab_pin.sym} 2000 1660 0 1 {name=l94 lab=VSS}
 T {own diode: OUT kicks N7 through M7, and on NB that made the comparator ring} 2020 1700 0 0 0.2 0.2 {}
 T {COMPENSATION AND EQUALISER} 300 1850 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1920 0 0 {name=CC model=cap_mim_m3_1 W=53 L=53 MF=1 spiceprefix=X}
-C {lab_pin.sym} 300 1890 0 0 {name=l91 lab=MB}
-C {lab_pin.sym} 300 1950 0 0 {name=l92 lab=CF}
+C {lab_pin.sym} 300 1890 0 0 {name=l95 lab=MB}
+C {lab_pin.sym} 300 1950 0 0 {name=l96 lab=CF}
 T {5.6 pF: top plate on MB} 340 1960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 860 1920 0 0 {name=MZ W=1 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 880 1890 0 1 {name=l93 lab=CF}
-C {lab_pin.sym} 840 1920 0 0 {name=l94 lab=CMPMODE_B}
-C {lab_pin.sym} 880 1950 0 1 {name=l95 lab=OUT}
-C {lab_pin.sym} 880 1920 0 1 {name=l96 lab=VSS}
+C {lab_pin.sym} 880 1890 0 1 {name=l97 lab=CF}
+C {lab_pin.sym} 840 1920 0 0 {name=l98 lab=CMPMODE_B}
+C {lab_pin.sym} 880 1950 0 1 {name=l99 lab=OUT}
+C {lab_pin.sym} 880 1920 0 1 {name=l100 lab=VSS}
 T {nulling resistor, opens in comparator mode} 900 1960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 1920 0 0 {name=MEQ W=1 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1440 1890 0 1 {name=l97 lab=MA}
-C {lab_pin.sym} 1400 1920 0 0 {name=l98 lab=EQ_B}
-C {lab_pin.sym} 1440 1950 0 1 {name=l99 lab=MB}
-C {lab_pin.sym} 1440 1920 0 1 {name=l100 lab=VDD}
+C {lab_pin.sym} 1440 1890 0 1 {name=l101 lab=MA}
+C {lab_pin.sym} 1400 1920 0 0 {name=l102 lab=EQ_B}
+C {lab_pin.sym} 1440 1950 0 1 {name=l103 lab=MB}
+C {lab_pin.sym} 1440 1920 0 1 {name=l104 lab=VDD}
 T {eq switch, lvt for the 0.7 V VSG at ss_cold} 1460 1960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 1920 0 0 {name=MEQD W=0.5 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2000 1890 0 1 {name=l101 lab=MB}
-C {lab_pin.sym} 1960 1920 0 0 {name=l102 lab=EQ}
-C {lab_pin.sym} 2000 1950 0 1 {name=l103 lab=MB}
-C {lab_pin.sym} 2000 1920 0 1 {name=l104 lab=VDD}
+C {lab_pin.sym} 2000 1890 0 1 {name=l105 lab=MB}
+C {lab_pin.sym} 1960 1920 0 0 {name=l106 lab=EQ}
+C {lab_pin.sym} 2000 1950 0 1 {name=l107 lab=MB}
+C {lab_pin.sym} 2000 1920 0 1 {name=l108 lab=VDD}
 T {half-size dummy takes back the eq charge} 2020 1960 0 0 0.2 0.2 {}
 T {POWER-DOWN} 300 2110 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 2180 0 0 {name=MOFFP W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 2150 0 1 {name=l105 lab=OUT}
-C {lab_pin.sym} 280 2180 0 0 {name=l106 lab=EN}
-C {lab_pin.sym} 320 2210 0 1 {name=l107 lab=VDD}
-C {lab_pin.sym} 320 2180 0 1 {name=l108 lab=VDD}
+C {lab_pin.sym} 320 2150 0 1 {name=l109 lab=OUT}
+C {lab_pin.sym} 280 2180 0 0 {name=l110 lab=EN}
+C {lab_pin.sym} 320 2210 0 1 {name=l111 lab=VDD}
+C {lab_pin.sym} 320 2180 0 1 {name=l112 lab=VDD}
 T {OUT to VDD at EN low} 340 2220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 860 2180 0 0 {name=MOFFM W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 880 2150 0 1 {name=l109 lab=MB}
-C {lab_pin.sym} 840 2180 0 0 {name=l110 lab=EN}
-C {lab_pin.sym} 880 2210 0 1 {name=l111 lab=VDD}
-C {lab_pin.sym} 880 2180 0 1 {name=l112 lab=VDD}
+C {lab_pin.sym} 880 2150 0 1 {name=l113 lab=MB}
+C {lab_pin.sym} 840 2180 0 0 {name=l114 lab=EN}
+C {lab_pin.sym} 880 2210 0 1 {name=l115 lab=VDD}
+C {lab_pin.sym} 880 2180 0 1 {name=l116 lab=VDD}
 T {second stage off at EN low} 900 2220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1420 2180 0 0 {name=MOFFN W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1440 2150 0 1 {name=l113 lab=NB}
-C {lab_pin.sym} 1400 2180 0 0 {name=l114 lab=ENB}
-C {lab_pin.sym} 1440 2210 0 1 {name=l115 lab=VSS}
-C {lab_pin.sym} 1440 2180 0 1 {name=l116 lab=VSS}
+C {lab_pin.sym} 1440 2150 0 1 {name=l117 lab=NB}
+C {lab_pin.sym} 1400 2180 0 0 {name=l118 lab=ENB}
+C {lab_pin.sym} 1440 2210 0 1 {name=l119 lab=VSS}
+C {lab_pin.sym} 1440 2180 0 1 {name=l120 lab=VSS}
 T {NB and, through RX, VCN low at EN low} 1460 2220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 2440 0 0 {name=MIP W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 2410 0 1 {name=l117 lab=ENB}
-C {lab_pin.sym} 280 2440 0 0 {name=l118 lab=EN}
-C {lab_pin.sym} 320 2470 0 1 {name=l119 lab=VDD}
-C {lab_pin.sym} 320 2440 0 1 {name=l120 lab=VDD}
+C {lab_pin.sym} 320 2410 0 1 {name=l121 lab=ENB}
+C {lab_pin.sym} 280 2440 0 0 {name=l122 lab=EN}
+C {lab_pin.sym} 320 2470 0 1 {name=l123 lab=VDD}
+C {lab_pin.sym} 320 2440 0 1 {name=l124 lab=VDD}
 T {EN inverter} 340 2480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 860 2440 0 0 {name=MIN W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 880 2410 0 1 {name=l121 lab=ENB}
-C {lab_pin.sym} 840 2440 0 0 {name=l122 lab=EN}
-C {lab_pin.sym} 880 2470 0 1 {name=l123 lab=VSS}
-C {lab_pin.sym} 880 2440 0 1 {name=l124 lab=VSS}
+C {lab_pin.sym} 880 2410 0 1 {name=l125 lab=ENB}
+C {lab_pin.sym} 840 2440 0 0 {name=l126 lab=EN}
+C {lab_pin.sym} 880 2470 0 1 {name=l127 lab=VSS}
+C {lab_pin.sym} 880 2440 0 1 {name=l128 lab=VSS}
 T {EN inverter} 900 2480 0 0 0.2 0.2 {}
