@@ -163,7 +163,7 @@ C {lab_pin.sym} 1440 850 0 1 {name=l64 lab=NG}
 C {lab_pin.sym} 1400 880 0 0 {name=l65 lab=ENB}
 C {lab_pin.sym} 1440 910 0 1 {name=l66 lab=VSS}
 C {lab_pin.sym} 1440 880 0 1 {name=l67 lab=VSS}
-T {NG to VSS at EN low. CN falls to VSS through MNV once MPV is off} 1460 920 0 0 0.2 0.2 {}
+T {NG to VSS at EN low. MNV holds CN at MPV's leakage (0.3 to 0.45 V) while MNA and MNB are off} 1460 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1980 880 0 0 {name=MSOFF W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

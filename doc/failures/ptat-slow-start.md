@@ -1,6 +1,6 @@
 # ptat_bias slow to start
 
-With the NMOS pair in place, the start-up bench at ss, -40 C took 49.6 us (10 us ramp) and 57.1 us (200 us ramp) against 20 us, and 9.4 us at tt and 11.0 us at ff, 85 C, where the cell before took about 2 us (`signoff sim signoff/watrim.toml startup --samples 0` at each corner, schematic). The cal_offset bench at ss, -40 C never raised READY for the same reason.
+With the NMOS pair in place, the start-up bench at ss, -40 C took 49.6 us (10 us ramp) and 57.1 us (200 us ramp) against 20 us, and 9.4 us at tt and 11.0 us at ff, 85 C, where the cell before took about 2 us (`signoff sim signoff/watrim.toml startup --samples 0` at each corner, schematic). The cal_offset bench at ss, -40 C never raised READY for the same reason (`signoff sim signoff/watrim.toml cal_offset --corner ss_cold --samples 0`, schematic).
 
 The start-up kicks VPT only until its copy (node Y) shows that ptat_bias runs, and with the core still off that happens as soon as VPT moves. The kick comes during the supply ramp near 1 V, too low for the cascoded branches to conduct, and ends within 0.5 us. After it the pair's gate NG (9 devices of 80 um2, about 6 pF) is charged only by MB's subthreshold current, which took tens of microseconds to bring NG from 0.06 V to its 0.56 V.
 
