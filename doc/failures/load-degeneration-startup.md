@@ -20,3 +20,7 @@ Each degenerated design failed elsewhere:
 These start-up findings came from the tempco bench of that time, whose temperature points were 30 us long with no settling check; a slow start at ss was found later to need up to 100 us (doc/failures/tempco-steps-settling.md). The triode mechanism above does not depend on the window, but whether the 9-unit and 5-unit parts stayed off or only started late was not run again with the longer window.
 
 The loads are therefore left undegenerated, and the row is met at 114 ppm/C (tempco bench, 30 samples at tt). Cutting the drift needs a start-up that lifts the amplifier's common mode first, or loads with a lower VGS, both larger changes than this repair.
+
+## Folded amplifier
+
+The folded amplifier (note "Folded error amplifier") moves the pair's drains to the fold nodes, which its cascodes hold at 0.20 to 0.28 V whatever the inputs do, so the sinks and the mirror are degenerated there without touching the start-up. Its drift figures are in that note's section on offset drift. The start-up was checked with EN raised after a 10 us ramp at the three corners and at -40, 0, 27, 55 and 85 C: every run calibrated and raised READY, with 0.24 to 0.38 mV left (cal bench, extracted amplifier, runs runs/e_temp_tt, runs/e_temp_ss_cold and runs/e_temp_ff_hot of commit d99056e).
