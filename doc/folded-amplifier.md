@@ -11,12 +11,12 @@ The folding sinks and the mirror are degenerated with res_high_po, using the cor
 | MINM, MINP | pfet_01v8_lvt 12.5/2 | 1.4 uA each | unchanged pair, well on CS |
 | MT[2:0] | pfet_01v8_lvt 50/2 | 2.8 uA | tail, three PTAT units on VPT |
 | MSA[2:0], MSB[2:0] | nfet_01v8 16/2 | 2.8 uA a side | folding sinks, weak inversion |
-| RSA, RSB | 8 units, 44 kohm | 0.11 V | sink degeneration |
+| RSA, RSB | 8 units, 44 kohm | 0.12 V | sink degeneration |
 | MBP[2:0], MBN[2:0], RBN | 50/2, 16/2, 8 units | 2.8 uA | NB: a copy of one sink side |
 | RX | 4 units, 22 kohm | 61 mV | lifts the cascode gates VCN above NB |
 | MCA, MCB | nfet_01v8_lvt 8/1 | 1.4 uA | cascodes; lvt puts LOADA one VGS below VCN |
 | MMA[1:0], MMB[1:0] | pfet_01v8_lvt 25/1 | 1.4 uA a side | mirror, weak inversion |
-| RMA, RMB | 13 units, 72 kohm | 0.09 V | mirror degeneration |
+| RMA, RMB | 13 units, 72 kohm | 0.10 V | mirror degeneration |
 | M6 | pfet_01v8_lvt 25/1 | 5.6 uA | second stage from VDD, one mirror unit |
 | M7[2:0], MB7, MBP7 | nfet_01v8 16/8, 8/8, pfet_01v8_lvt 50/2 | 5.6 uA | second-stage sink, six times a diode of its own |
 | CC, MZ | 53 x 53 um MIM, nfet_01v8 1/6 | 5.6 pF | Miller capacitor on MB, nulling switch |
@@ -26,9 +26,9 @@ The folding sinks and the mirror are degenerated with res_high_po, using the cor
 
 Every NMOS bias is made inside the block from VPT: three PTAT units feed the diode MBN through RX, and one more feeds M7's diode. The folded branches and their bias add 5.6 uA at tt against the amplifier of the first cut (2.8 uA in the folds, 2.8 uA in the NB branch, 0.9 uA for M7's diode, and 0.9 uA less in the second stage), so the chip draws 53.1 uA at tt.
 
-The pair's drains sit at the fold nodes, 0.20 V at ss, -40 C, 0.24 V at tt and 0.28 V at ff, 85 C, set by VCN whatever the inputs do. With both inputs at ground before the core runs, the tail sits one VSG up and the pair keeps 0.3 V of drain voltage, so the degeneration does not cost the start-up. The sinks keep 0.08 to 0.13 V across them above their resistors, against a saturation voltage of 0.04 to 0.07 V.
+The pair's drains sit at the fold nodes, 0.21 V at ss, -40 C, 0.25 V at tt and 0.28 V at ff, 85 C, set by VCN whatever the inputs do. With both inputs at ground before the core runs, the tail sits one VSG up and the pair keeps 0.51 V of drain voltage at ss, -40 C and 0.29 V at tt, but only 0.12 V at ff, 85 C, where the lvt pair's VSG is smallest. The start-up still works there: 2.4 us in the startup bench, and READY at every temperature of the calibration runs below. The resistors drop 0.09 to 0.14 V and the mirror's 0.08 to 0.12 V from ss, -40 C to ff, 85 C, and the sinks keep 0.11 to 0.14 V across them above their resistors, against a saturation voltage of 0.04 to 0.07 V.
 
-M6 is one mirror unit without degeneration. Its VSG at 5.6 uA matches the mirror's VSG plus the mirror's drop, because in weak inversion both the drop and the slope follow n VT. With OUT at VG, MB sits within 10 mV of MA at the three corners, so eq leaves the first stage almost at its trip point.
+M6 is one mirror unit without degeneration. Its VSG at 5.6 uA matches the mirror's VSG plus the mirror's drop, because in weak inversion both the drop and the slope follow n VT. With OUT at VG, MB sits 8 to 10 mV above MA at the three corners, so eq leaves the first stage almost at its trip point.
 
 In comparator mode MZ opens and MEQ shorts MA to MB. MEQ is a PMOS switch on EQ_B, because MA and MB sit 0.5 to 0.8 V below VDD, where an NMOS switch on EQ would barely conduct at ss, -40 C. The dummy MEQD is on MB, the node that decides.
 
@@ -42,6 +42,19 @@ With EN low, MOFFP holds OUT at VDD, MOFFM holds MB at VDD so M6 is off, MOFFN h
 - M7 on NB made the comparator ring (failure note "Folded amplifier: the comparator rang through the sinks' bias").
 - MEN at 8/0.5 dropped 10 mV and took 9% off the PTAT units (failure note "Folded amplifier: the enable switch cut the PTAT units' current").
 - M7 at L=2 with six units left OUT with more conductance to ground at 1 MHz, and VG followed 92.5% of the supply ripple at ss, -40 C (94.0% at tt). At L=8 the three units hold their diode's node with their own gate capacitance, and with a 0.9 pF capacitor on that node VG follows 94.9% (95.9% at tt); the output ripple per 10 mV at 1 MHz falls from 0.81% to 0.53% at ss, -40 C (closed-loop AC on the supply, schematic).
+
+## Offset drift
+
+`make drift` runs a copy of the DAC's transfer bench over 30 mismatch samples at tt, with the amplifier, the DAC and ptat_bias from their schematics. Each sample holds the code that nulls the amplifier at 27 C and reads the offset at -40 and 85 C, so the figure is the change of the offset less the held trim, the term that the tempco over mismatch picks up.
+
+| amplifier | drift, -40 to 85 C | mean | sd | part that follows the code |
+|---|---|---|---|---|
+| first cut, NMOS mirror load without degeneration | -0.33 to +0.42 mV | +0.145 mV | 0.142 mV | -0.021 mV per code |
+| folded, sinks and mirror degenerated | -0.07 to +0.26 mV | +0.139 mV | 0.063 mV | -0.003 mV per code |
+
+Runs: the drift bench as `make drift` runs it, at commit d99056e (runs/drift_new), and the same bench with `-D netlists=` pointing at the first cut's netlists (runs/drift_old).
+
+The spread between samples falls by a factor of 2.3 and the part that follows the trim code by 7, close to what the earlier trial with 9 resistor units under the old loads gave (failure note "Load degeneration cut the offset drift but stopped the start-up"). The mean, +0.14 mV, is common to every sample and the same in both amplifiers, so it is not the loads' term. The bench lowers the inputs' common mode by 0.14 V over the range, as the core's taps fall.
 
 ## Layout
 
