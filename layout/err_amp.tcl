@@ -268,7 +268,8 @@ foreach offset {-3.435 3.435} {
 hbus $inm_y [expr {$pair_x - 3.435}] [expr {$pair_x + 3.435}]
 
 # LOADA has one more strip in the pair than LOADB, so LOADB gets a dummy line of the same
-# length in the gap left of the pair, which keeps the two fold nodes' wiring equal.
+# length in the gap left of the pair and a bus 20 um longer, which keep the two fold
+# nodes' wiring equal.
 set dummy_x [expr {$pair_x - 5.415 - 1.0}]
 line1 $dummy_x $bus_y(n,LOADB) [expr {$pair_y + 2.945}]
 land n LOADB $dummy_x
@@ -331,8 +332,8 @@ box values 0um 0um 0um 0um
 magic::gencell sky130::sky130_fd_pr__res_high_po_2p85 rrow l 47.1 nx [llength $order]
 proc unit_x {index} {return [expr {$::unit0 + $index * $::pitch}]}
 
-# Tracks: each string takes one on each side for its own links, the nets that leave
-# the strings the ones above.
+# Tracks: each string takes one track on each side for its own links, and the nets that
+# leave the strings take the tracks beyond those.
 proc track_y {side index} {
     if {$side eq "top"} {return [expr {54.2 + 1.2 * $index}]}
     return [expr {-2.0 - 1.2 * $index}]

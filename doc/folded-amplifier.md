@@ -103,14 +103,15 @@ Every row below is met at the three corners with the core, the amplifier and the
 | function_tt | 2% | 1.57 | | | 0.64 |
 | function_corners | 25% | 1.57 | 13.8 | 14.6 | 15.5 |
 | offset_residual, 4 samples (first cut 30) | 1.5 mV | 0.31 | 0.24 | 0.34 | 0.76 |
+| tempco, code found at 27 C held | 120 ppm/C | 79.4 | 77.1 | 80.7 | 71.4 |
 | vg_droop | 1 mV | 0.17 | 0.22 | 0.13 | 0.23 |
 | supply_step_pct | 10% | 5.3 | 6.5 | 4.4 | 53 to 94 |
 | supply_ripple_pct | 2% | 0.68 | 1.09 | 0.42 | 10.9 to 16.9 |
 | supply_sensitivity (stretch) | 100%/V | 39 | 62 | 32 | |
 
-Rows from the run folders: e_misc_C (stab, stab_schematic, dac, line, idle, pd_current, release), e_co_C, e_startup_C, e_whole_tt, e_whole_ss_cold, e_whole_ff_lv (ff, 85 C at 1.62 V with the 200 us ramp), e_cal_C (four samples), e_supply_C. The input offset comes from `signoff run signoff/err_amp.toml`.
+Rows from the run folders: e_misc_C (stab, stab_schematic, dac, line, idle, pd_current, release), e_co_C, e_startup_C, e_whole_tt, e_whole_ss_cold, e_whole_ff_lv (ff, 85 C at 1.62 V with the 200 us ramp), e_cal_C (four samples), e_supply_C, e_tempco_C. The input offset comes from `signoff run signoff/err_amp.toml`.
 
-At tt the search now settles on code 31 where the first cut settled on 32. The nominal part's null lies between the two, so either is the nearest code within a fraction of the comparator's resolution, and code 31 leaves the core's own -1% error at -1.57%. The forced-offset run at ss, -40 C with +10.5 mV ends one code from the best, as the first cut did at its worst crossing.
+At tt the search now settles on code 31 where the first cut settled on 32. The nominal part's null lies at 31.4 (the tempco bench reads -0.33 mV at code 31, so code 32 would leave +0.45 mV), and code 31 takes the core's own -1% error to -1.57%. The nominal tempco is 77 to 81 ppm/C, against 64 to 71 ppm/C in the first cut, which held code 32 with a residual of the other sign; whether the sign of the residual accounts for the whole rise was not run. The forced-offset run at ss, -40 C with +10.5 mV ends one code from the best, as the first cut did at its worst crossing.
 
 The start-up at ss, -40 C takes 7.9 us against 2.0 us before, because the folded first stage has to bring up its bias lines (NB, VCN and the second stage's diode, each held by a capacitor) before it can pull OUT down. Start-up and calibration were also run with EN raised after a 10 us ramp from -40 to 85 C at each corner (cal bench, runs e_temp_C): every run raised READY with 0.24 to 0.38 mV left.
 
