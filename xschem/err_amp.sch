@@ -71,7 +71,7 @@ C {sky130_fd_pr/res_high_po_2p85.sym} 860 360 0 0 {name=RSA[7:0] L=47.1 model=re
 C {lab_pin.sym} 860 330 0 0 {name=l21 lab=SA,NSA[6:0]}
 C {lab_pin.sym} 860 390 0 0 {name=l22 lab=NSA[6:0],VSS}
 C {lab_pin.sym} 840 360 0 0 {name=l23 lab=VSS}
-T {8 units, 44 kohm: 0.11 V at tt} 900 400 0 0 0.2 0.2 {}
+T {8 units, 44 kohm: 0.12 V at tt} 900 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1420 360 0 0 {name=MSB[2:0] W=16 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -99,7 +99,7 @@ C {sky130_fd_pr/res_high_po_2p85.sym} 860 620 0 0 {name=RX[3:0] L=47.1 model=res
 C {lab_pin.sym} 860 590 0 0 {name=l35 lab=VCN,NX[2:0]}
 C {lab_pin.sym} 860 650 0 0 {name=l36 lab=NX[2:0],NB}
 C {lab_pin.sym} 840 620 0 0 {name=l37 lab=VSS}
-T {lifts the cascode gates; with lvt cascodes LOADA sits near 0.24 V} 900 660 0 0 0.2 0.2 {}
+T {lifts the cascode gates; with lvt cascodes LOADA sits near 0.25 V} 900 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1420 620 0 0 {name=MBN[2:0] W=16 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -197,7 +197,7 @@ C {lab_pin.sym} 320 1630 0 1 {name=l79 lab=OUT}
 C {lab_pin.sym} 280 1660 0 0 {name=l80 lab=MB}
 C {lab_pin.sym} 320 1690 0 1 {name=l81 lab=VDD}
 C {lab_pin.sym} 320 1660 0 1 {name=l82 lab=VDD}
-T {sized so MB balances near MA with OUT at VG} 340 1700 0 0 0.2 0.2 {}
+T {one mirror unit: with OUT at VG, MB sits within 10 mV of MA} 340 1700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 860 1660 0 0 {name=M7[2:0] W=16 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
