@@ -56,6 +56,8 @@ Runs: the drift bench as `make drift` runs it, at commit d99056e (runs/drift_new
 
 The spread between samples falls by a factor of 2.3 and the part that follows the trim code by 7, close to what the earlier trial with 9 resistor units under the old loads gave (failure note "Load degeneration cut the offset drift but stopped the start-up"). The mean, +0.14 mV, is common to every sample and the same in both amplifiers, so it is not the loads' term. The bench lowers the inputs' common mode by 0.14 V over the range, as the core's taps fall.
 
+The tempco over 30 mismatch samples at tt (project row tempco_mismatch, tempco bench with the code found at 27 C held, run runs/e_tempco_mm_tt) gives 54.2 to 105.9 ppm/C, worst at sample 22, against 54.6 to 101.4 ppm/C for the first cut. The smaller drift of the amplifier does not show in the worst sample: the spread over samples is about the same (sigma 12.3 ppm/C), and the nominal part starts 10 ppm/C higher. At this corner the terms that the trim cannot reach (M1 against M2 and the tap ratios) weigh at least as much as the amplifier's drift; which term sets sample 22 was not run.
+
 ## Layout
 
 The block is drawn by one Magic script from the kit's generators, with the shared contacts file of the other blocks, and measures 42,100 um2. Every device is a generated cell in one of two rows whose guard rings share a line: NMOS cells leave by the bottom onto metal2 buses and have their gates on top, PMOS cells the other way round, and the gate buses of both rows share the channel between them. One n-well covers the whole PMOS row. Nets that reach more than one region climb metal3 risers in a column left of the rows, and the nets of the resistor strings run along their tracks to the same column.
