@@ -41,7 +41,7 @@ With EN low, MOFFP holds OUT at VDD, MOFFM holds MB at VDD so M6 is off, MOFFN h
 - M6 degenerated like the mirror balances by construction, but each mirror unit then gives only 3.8 uS, so the 150 uS that the VG pole needs would have cost 22 uA.
 - M7 on NB made the comparator ring (failure note "Folded amplifier: the comparator rang through the sinks' bias").
 - MEN at 8/0.5 dropped 10 mV and took 9% off the PTAT units (failure note "Folded amplifier: the enable switch cut the PTAT units' current").
-- M7 at L=2 with six units left OUT with more conductance to ground at 1 MHz, and VG followed 92.5% of the supply ripple at ss, -40 C (94.0% at tt). At L=8 the three units hold their diode's node with their own gate capacitance, and with a 0.9 pF capacitor on that node VG follows 94.9% (95.9% at tt); the output ripple per 10 mV at 1 MHz falls from 0.81% to 0.53% at ss, -40 C (closed-loop AC on the supply, schematic).
+- M7 as six units of 16/2: VG followed 92.5% of the supply ripple at 1 MHz at ss, -40 C (94.0% at tt). Three units of 16/8 on a diode of 8/8, with a 0.9 pF capacitor on the diode's node, bring it to 94.9% (95.9% at tt), and the output ripple per 10 mV at 1 MHz falls from 0.81% to 0.53% at ss, -40 C (closed-loop AC on the supply, schematic). Six units of 16/8 without the capacitor gave 0.50%, at twice the area.
 
 ## Offset drift
 
