@@ -58,6 +58,8 @@ The spread between samples falls by a factor of 2.3 and the part that follows th
 
 The tempco over 30 mismatch samples at tt (project row tempco_mismatch, tempco bench with the code found at 27 C held, run runs/e_tempco_mm_tt) gives 54.2 to 105.9 ppm/C, worst at sample 22, against 54.6 to 101.4 ppm/C for the first cut. The smaller drift of the amplifier does not show in the worst sample: the spread over samples is about the same (sigma 12.3 ppm/C), and the nominal part starts 10 ppm/C higher. At this corner the terms that the trim cannot reach (M1 against M2 and the tap ratios) weigh at least as much as the amplifier's drift; which term sets sample 22 was not run.
 
+At ss, -40 C (run runs/e_tempco_mm_ss_cold) 29 of the 30 samples give 63.8 to 120.8 ppm/C, worst at sample 9, so one sample is still 0.8 ppm/C over the 120 ppm/C bound, against 128.3 ppm/C for the first cut's worst. Sample 28 gave no figure: its calibration transient stopped at 43.5 us on a time step too small at a code-forcing source, a failure of the simulation and not of the chip. That run was made before the bench repairs for such time-step failures came in from the main line, and was not repeated.
+
 ## Layout
 
 The block is drawn by one Magic script from the kit's generators, with the shared contacts file of the other blocks, and measures 42,100 um2. Every device is a generated cell in one of two rows whose guard rings share a line: NMOS cells leave by the bottom onto metal2 buses and have their gates on top, PMOS cells the other way round, and the gate buses of both rows share the channel between them. One n-well covers the whole PMOS row. Nets that reach more than one region climb metal3 risers in a column left of the rows, and the nets of the resistor strings run along their tracks to the same column.
