@@ -2,12 +2,12 @@
 
 * SUPPLY AND BIAS
 * VG and VCP keep their distance below VDD from the calibrated chip at tt (VG 0.542 V,
-* VCP 0.970 V at 1.8 V). OUTA and OUTB sit at the amplifier's load level.
+* VCP 0.970 V at 1.8 V). OUTA and OUTB sit at the amplifier's fold nodes.
 vdd vdd 0 {vdd}
 vvg vg 0 {vdd - 1.258}
 vvcp vcp 0 {vdd - 0.830}
-vouta outa 0 0.45
-voutb outb 0 0.45
+vouta outa 0 0.25
+voutb outb 0 0.25
 bcmp cmpmode 0 v = {vdd}*v(compare)
 vcompare compare 0 0
 
