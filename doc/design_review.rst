@@ -106,7 +106,8 @@ The first cut was reviewed with short runs at the corners and at eight crossings
 and the one added by a second reader, were repaired as below. Each is covered by a project row
 of signoff/watrim.toml, and the figures come from the benches named there, run with
 ``signoff sim`` on the schematic netlists while designing and with ``signoff run`` (core,
-amplifier and DAC extracted) for the final figure.
+amplifier and DAC extracted) for the final figure. Row C1 was found by the controller's own
+bench rather than by a reviewer.
 
 .. list-table::
    :header-rows: 1
@@ -162,7 +163,7 @@ amplifier and DAC extracted) for the final figure.
      - medium
      - The tempco bench calibrates once and powers up 14 times a sample instead of 22, each over 40 us, and runs a point again over 100 us only where it has not settled; the three-corner tempco over mismatch and the crossings are make targets whose results are recorded; each bench's CPU time is in the README
      - README
-   * - 22
+   * - C1
      - An amplifier offset beyond about -12 mV or +19 mV leaves the calibration one to five codes above the nearest code: the first search runs with VG held at the untrimmed current, which the offset moves by 1.5% a millivolt, so its steps are wrong and it ends up to 12 codes above the null, out of reach of the second search's window (four below to three above)
      - medium
      - The first search decides bits 5 to 1 only and the second searches 4 bits over the sixteen codes from 12 below its result to 3 above. Both searches together keep nine trials, so the calibration takes the same 45 clocks. The controller bench (against the model, `make test` of commit 257c67a) ends on the model's nearest code for every one of the 64 codes, and the cal_offset bench (extracted, same run) gives code_error_steps 0 at every corner. Details in doc/failures.

@@ -44,20 +44,22 @@ cellname rename (UNNAMED) trim_dac
 tech unlock *
 
 set unit   {w 2 l 20 nf 1 guard 0 topc 1 botc 0}
+set diode  {w 2 l 5 nf 3 guard 0 topc 1 botc 0}
 set sw_top {w 1 l 0.5 nf 1 guard 0 topc 1 botc 0}
 set sw_bot {w 1 l 0.5 nf 1 guard 0 topc 0 botc 1}
-set mirror {w 1 l 8 nf 1 guard 1 topc 0 botc 1}
+set mirror {w 2.5 l 8 nf 1 guard 1 topc 0 botc 1}
 set copy   {w 0.7 l 8 nf 1 guard 1 topc 0 botc 1}
 set casc   {w 5 l 1 nf 1 guard 1 topc 0 botc 1}
 
 # The wiring offsets below follow the generated geometry of these sizes. Contact strips sit at
-# +-10.145 in a unit, +-0.395 in a switch, +-4.145 in a mirror and +-0.645 in a cascode.
+# +-10.145 in a unit, -7.935, -2.645, 2.645 and 7.935 in a diode triple, +-0.395 in a switch,
+# +-4.145 in a mirror and +-0.645 in a cascode.
 
 # SLOT ORDER
 # The half column runs from the centre outward. Digits are unit groups, H is the half-step
-# unit and D is a diode of the units' own geometry. MU0 sits above the centre and MUH below
-# it, so every other group and the diode bank are mirrored about the centre.
-set half {5 D 5 4 D 3 D 5 4 D 5 D 2 D 5 4 D 5 D 3 5 D 4 D 5 D 1 5 D 4 D 5 3 D 5 D 4 5 D 2 D 5 D 4 5 D 3 D 4 5 D 5 D}
+# unit and D is a diode triple. MU0 sits above the centre and MUH below it, so every other
+# group is mirrored about the centre.
+set half {5 5 4 D 3 5 4 5 2 5 4 5 D 3 5 4 5 1 5 4 5 3 D 5 4 5 2 5 4 5 3 D 4 5 5}
 set column [concat X X [lreverse $half] H D 0 $half X X]
 
 set pitch 3.0
@@ -74,21 +76,26 @@ foreach kind $column {
     set index $count($kind)
     incr count($kind)
 
-    set name [switch $kind {D {format MD%d $index} H {format MUH} default {format MU%s_%d $kind $index}}]
-    place $name sky130_fd_pr__nfet_01v8 $unit 0 $y
-    rect li 10.06 [expr {$y - 0.6}] 10.85 [expr {$y + 0.4}]
-    switch $kind {
-        X {
+    if {$kind eq "D"} {
+        place MD$index sky130_fd_pr__nfet_01v8 $diode 0 $y
+        # drains and gates onto one bar
+        rect m1 -8.05 [expr {$y + 0.8}] -7.82 [expr {$y + 1.235}]
+        rect m1 2.53 [expr {$y + 0.8}] 2.76 [expr {$y + 1.235}]
+        rect m1 -8.05 [expr {$y + 1.005}] 7.74 [expr {$y + 1.235}]
+        via1 0 [expr {$y + 1.12}]
+        # sources under the device to the tap
+        rect li -2.73 [expr {$y - 1.55}] -2.56 [expr {$y - 1.1}]
+        rect li 7.85 [expr {$y - 1.55}] 8.02 [expr {$y - 1.1}]
+        rect li -2.73 [expr {$y - 1.55}] 10.85 [expr {$y - 1.37}]
+    } else {
+        set name [expr {$kind eq "H" ? "MUH" : "MU${kind}_$index"}]
+        place $name sky130_fd_pr__nfet_01v8 $unit 0 $y
+        rect li 10.06 [expr {$y - 0.6}] 10.85 [expr {$y + 0.4}]
+        if {$kind eq "X"} {
             # dummy with every terminal on VSS
             rect m1 -10.26 [expr {$y + 0.8}] -9.9 [expr {$y + 1.235}]
             rect m1 9.9 [expr {$y + 0.8}] 10.26 [expr {$y + 1.235}]
-        }
-        D {
-            # drain onto the gate bar, gate to the NG spine
-            rect m1 -10.26 [expr {$y + 0.8}] -9.9 [expr {$y + 1.235}]
-            via1 0 [expr {$y + 1.12}]
-        }
-        default {
+        } else {
             set x [lindex $track_x [expr {$kind eq "H" ? 6 : $kind}]]
             rect m1 [expr {$x - 0.18}] [expr {$y - 0.45}] -10.03 [expr {$y - 0.05}]
             via1 $x [expr {$y - 0.25}]
@@ -163,8 +170,8 @@ rect m1 -29.5 [expr {$y + 0.66}] [expr {$xb + 0.23}] [expr {$y + 0.89}]
 # Cascodes sit in one row and mirrors in the row below. The A and B copies are mirrored about
 # the switch column, so OUTA and OUTB see the same wiring.
 set yc -5.5
+set ym -12.5
 set ya -13.4
-set ym [expr {$ya + 0.15}]   ;# ring bottom and gate line level with MRA and MRB
 set xm 0.645
 set xca [expr {$xa - 1.04}]
 set xcb [expr {$xb + 1.04}]
@@ -202,7 +209,7 @@ foreach {xd yd xs} [list [expr {$xm - 4.145}] [expr {$ym + 0.2}] [expr {$xm + 0.
 }
 
 # mirror sources to their rings
-foreach {xs yt} [list [expr {$xm + 4.145}] [expr {$ym + 1.155}] \
+foreach {xs yt} [list [expr {$xm + 4.145}] [expr {$ym + 1.905}] \
                      [expr {$xra - 4.145}] [expr {$ya + 1.005}] \
                      [expr {$xrb + 4.145}] [expr {$ya + 1.005}]] {
     rect m1 [expr {$xs - 0.115}] [expr {$yt - 0.6}] [expr {$xs + 0.115}] [expr {$yt + 0.145}]
@@ -211,24 +218,24 @@ foreach {xs yt} [list [expr {$xm + 4.145}] [expr {$ym + 1.155}] \
 
 # gate lines
 rect m1 [expr {$xca - 0.48}] [expr {$yc - 2.755}] [expr {$xm + 0.48}] [expr {$yc - 2.525}]
-rect m1 [expr {$xra - 3.98}] [expr {$ya - 0.605}] [expr {$xm + 3.98}] [expr {$ya - 0.375}]
+rect m1 [expr {$xra - 3.98}] [expr {$ym - 1.505}] [expr {$xm + 3.98}] [expr {$ym - 1.275}]
 
 # VDD along the lower edge of every ring
 foreach x [list $xm $xca $xcb] {
     mcon [expr {$x - 0.7}] [expr {$yc - 3.24}] [expr {$x + 0.7}] [expr {$yc - 3.07}]
 }
 foreach {x y} [list $xm $ym $xra $ya $xrb $ya] {
-    set yb [expr {$y - ($y == $ym ? 1.24 : 1.09)}]
+    set yb [expr {$y - ($y == $ym ? 1.99 : 1.09)}]
     mcon [expr {$x - 4.2}] $yb [expr {$x + 4.2}] [expr {$yb + 0.17}]
 }
 rect m1 -29.1 [expr {$yc - 3.30}] [expr {$xm + 1.4}] [expr {$yc - 3.01}]
-rect m1 -29.1 [expr {$ya - 1.15}] [expr {$xm + 4.9}] [expr {$ya - 0.86}]
-rect m1 -29.1 [expr {$ya - 1.15}] -28.8 [expr {$yc - 3.01}]
+rect m1 -29.1 [expr {$ym - 2.05}] [expr {$xm + 4.9}] [expr {$ym - 1.76}]
+rect m1 -29.1 [expr {$ym - 2.05}] -28.8 [expr {$yc - 3.01}]
 
 # LABELS
-pin VDD m1 -29.1 [expr {$ya - 1.15}] -28.8 [expr {$ya - 0.86}]
+pin VDD m1 -29.1 [expr {$ym - 2.05}] -28.8 [expr {$ym - 1.76}]
 pin VSS m1 10.765 -1.36 11.055 -1.0
-pin VG m1 [expr {$xra - 3.98}] [expr {$ya - 0.605}] [expr {$xra - 3.6}] [expr {$ya - 0.375}]
+pin VG m1 [expr {$xra - 3.98}] [expr {$ym - 1.505}] [expr {$xra - 3.6}] [expr {$ym - 1.275}]
 pin VCP m1 [expr {$xca - 0.48}] [expr {$yc - 2.755}] [expr {$xca - 0.2}] [expr {$yc - 2.525}]
 for {set k 0} {$k < 6} {incr k} {
     set y [row_y $k]

@@ -24,7 +24,7 @@ C {iopin.sym} 40 580 0 0 {name=p17 lab=OUTA}
 C {iopin.sym} 40 610 0 0 {name=p18 lab=OUTB}
 C {ipin.sym} 40 640 0 0 {name=p19 lab=CMPMODE}
 T {A set bit sinks its units from OUTA. With OUTA on LOADA it raises the trip point of INP - INM.} 300 -120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=MR W=1 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=MR W=2.5 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -32,7 +32,7 @@ C {lab_pin.sym} 320 70 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 280 100 0 0 {name=l2 lab=VG}
 C {lab_pin.sym} 320 130 0 1 {name=l3 lab=RC}
 C {lab_pin.sym} 320 100 0 1 {name=l4 lab=VDD}
-T {narrow copy of the core current, so the unit stays near 7 nA} 340 140 0 0 0.2 0.2 {}
+T {copy of the core current, L of the core mirrors} 340 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 100 0 0 {name=MRC W=5 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -78,7 +78,7 @@ C {lab_pin.sym} 840 360 0 0 {name=l22 lab=VCP}
 C {lab_pin.sym} 880 390 0 1 {name=l23 lab=OUTB}
 C {lab_pin.sym} 880 360 0 1 {name=l24 lab=VDD}
 T {cascode on VCP} 900 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1420 360 0 0 {name=MD[44:0] W=2 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1420 360 0 0 {name=MD[26:0] W=2 L=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -86,7 +86,7 @@ C {lab_pin.sym} 1440 330 0 1 {name=l25 lab=NG}
 C {lab_pin.sym} 1400 360 0 0 {name=l26 lab=NG}
 C {lab_pin.sym} 1440 390 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 1440 360 0 1 {name=l28 lab=VSS}
-T {45 diodes, the units' own geometry, so the ratio holds over temperature} 1460 400 0 0 0.2 0.2 {}
+T {27 diodes at L=5: unit near 7 nA, step 0.8 mV} 1460 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1980 360 0 0 {name=MU0 W=2 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -34,3 +34,9 @@ With this netlist the drift bench at tt over 30 samples gives -0.42 to +0.13 mV 
 The limits are a span of at least 20 mV and a step of at most 1.0 mV.
 
 In the layout the diodes take slots in the unit column, interleaved with the unit groups and mirrored about the centre, with the same orientation as the units and the dummies at both ends.
+
+## Held back: the search at ss, -40 C
+
+In the sign-off run of commit c5935e9 (core, amplifier and DAC extracted, clean clone) the equal-geometry DAC broke the calibration at ss_cold: 12 of 30 samples ended on code 17 and 5 on code 36, leaving up to 8.85 mV. A waveform of sample 1 shows the first search's second trial (code 16 against a null near 28) deciding the wrong way. After eq releases, the first-stage output first runs the wrong way and turns back only after about three clocks, too late for the decision. The same two samples with the old DAC and everything else unchanged calibrate to 0.18 and 0.26 mV (`signoff sim signoff/watrim.toml cal --corner ss_cold --samples 2`), and with the old PTAT bias but the new DAC sample 1 still ends on code 36. The change therefore sits in the DAC. The diode node NG now carries 45 gates of 40 um2 besides the 63 units, fed by a third of the old current, so it recovers from a code change several times more slowly. At ss, -40 C the unit current is near 3 nA.
+
+Both the equal-geometry DAC and the truly PTAT bias are therefore left out of the chip, which keeps the old DAC and the old ptat_bias. The next step is to drive NG from a buffer, so that its recovery no longer depends on the diodes' own current, and then to bring both changes back together.

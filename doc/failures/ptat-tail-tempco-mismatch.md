@@ -5,3 +5,5 @@ With the cascoded ptat_bias and today's amplifier, the tempco bench over 30 mism
 Cause: the amplifier's offset less the held trim now drifts further with temperature. The DAC transfer bench at tt (`signoff sim signoff/watrim.toml dac --corner tt --at temp=-40,85`, schematic) shows the trim span falling from 27.3 mV at -40 C through 24.7 mV at 27 C to 22.7 mV at 85 C, 17% over the range, where the cell before held it within 2.4% (24.7, 24.7 and 24.1 mV). The old cell's tail rose only 14% over the range, and with today's pair and loads that happened to keep the step nearly flat. Samples near mid-scale (sample 4 at code 30, 129.6 ppm/C) are also worse, so the untrimmed offset follows the tail as well, not only the held trim.
 
 Fix: none in ptat_bias, whose rows ask for the PTAT law that causes it. The trim's weighting has to follow the tail in the amplifier (the degenerated loads planned there, or the DAC's unit current), and the repaired ptat_bias should land together with that change. Until then the tempco_mismatch row fails at tt.
+
+The DAC's weighting was then found to come from its mirror between L=5 diodes and L=20 units (failure note "Trim DAC mirror between different channel lengths"). With diodes of the units' own geometry the tempco over mismatch at tt fell to 55.4 to 88.6 ppm/C on the schematic, but that DAC broke the search at ss, -40 C. The cascoded ptat_bias (commit 71fec43) is therefore not in the chip yet, and its rows stay open in signoff/pending.
