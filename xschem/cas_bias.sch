@@ -76,12 +76,3 @@ C {lab_pin.sym} 1080 400 0 0 {name=l31 lab=VCN}
 C {lab_pin.sym} 1120 430 0 1 {name=l32 lab=VSS}
 C {lab_pin.sym} 1120 400 0 1 {name=l33 lab=VSS}
 T {copy of MNSET} 1260 375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 600 0 0 {name=MCVP L=15 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1120 570 0 1 {name=l34 lab=VDD}
-C {lab_pin.sym} 1080 600 0 0 {name=l35 lab=VCP}
-C {lab_pin.sym} 1120 630 0 1 {name=l36 lab=VDD}
-C {lab_pin.sym} 1120 600 0 1 {name=l37 lab=VDD}
-T {3 pF to VDD, lvt so that it stays inverted at ss_cold: above 1 MHz VCP then follows the supply as closely as VG, where the branch alone reaches 90%} 1260 575 0 0 0.2 0.2 {}

@@ -1,6 +1,6 @@
 # watrim
 
-watrim is a self-calibrating 10 uA bias generator for the receive chain of a SKY130 radio transceiver. A current-mode bandgap with split resistor dividers makes one reference current, a two-stage error amplifier holds the core's taps equal, and a 6-bit trim DAC on the amplifier's first-stage load removes the amplifier's offset at every enable. The current is copied to four cascoded PMOS sources (LNA, mixer, filter, ADC) and two cascoded NMOS sinks. The supply is 1.62 to 1.98 V and the temperature -40 to 85 C.
+watrim is a self-calibrating 10 uA bias generator for the receive chain of a SKY130 radio transceiver. A current-mode bandgap with split resistor dividers makes one reference current, a folded two-stage error amplifier, whose output stage and compensation are referred to VDD so that VG follows the supply, holds the core's taps equal, and a 6-bit trim DAC on the amplifier's first-stage load removes the amplifier's offset at every enable. The current is copied to four cascoded PMOS sources (LNA, mixer, filter, ADC) and two cascoded NMOS sinks. The supply is 1.62 to 1.98 V and the temperature -40 to 85 C.
 
 At enable a SystemVerilog controller opens the loop, ties the amplifier's inputs together, takes the Miller capacitor out and runs a successive-approximation search at five clocks per bit (one with the first stage equalised, four to decide) against the transistors. A PMOS pair compares the amplifier's output with the held VG, and one extra DAC unit on OUTB during the comparison puts each trial half a step low, so the search ends on the code nearest the loop's null. The first search decides bits 5 to 1 with VG held at the untrimmed current, which the offset itself moves by about 1.5% a millivolt, so its result can lie up to 12 codes above the nearest code. The controller closes the loop on that code for three clocks, so that VG follows the corrected current, and then runs a 4-bit search over the sixteen codes from 12 below the first result to 3 above before it closes the loop for good and raises READY. Both searches take nine trials, 45 clocks.
 
@@ -29,7 +29,7 @@ Two commands cover normal use. `make sim` builds the netlists and runs the whole
 |---|---|---|
 | bg_core | xschem/bg_core.sch | M1, M2 (pfet W=50 L=8) with lvt cascodes, Q1 and eight Q2 units, R1 of 2 and R2 of 26 units of 5.51 kohm, tap ratio 17/26 |
 | ptat_bias | xschem/ptat_bias.sch | weak-inversion beta multiplier on res_high_po, n VT ln 8 / R, gives VPT |
-| err_amp | xschem/err_amp.sch | lvt PMOS pair, NMOS mirror load, second stage from VPT, 5.6 pF Miller capacitor with a series switch, EQ switch |
+| err_amp | xschem/err_amp.sch | folded: lvt PMOS pair into degenerated NMOS sinks, lvt cascodes into a degenerated PMOS mirror, PMOS second stage from VDD, 5.6 pF Miller capacitor on the mirror output with a series switch, EQ switch (doc/folded-amplifier.md) |
 | trim_dac | xschem/trim_dac.sch | six binary NMOS sinks of 1 to 32 units, each steered to one side of the load, unit current copied from VG |
 | startup | xschem/startup.sch | kicks INA and VPT until Q1 carries a fixed share of its PTAT current, then raises CORE_OK |
 | cal_sw | xschem/cal_sw.sch | loop switch from the amplifier to VG, input tie switches, comparator read gate |
