@@ -151,8 +151,8 @@ bench rather than by a reviewer.
    * - 17
      - A 100 mV supply step in 10 ns after READY moves every output, because VG is held against ground
      - medium
-     - Measured, not fixed: 69% at tt, 94% at ss, -40 C, 53% at ff, 85 C (supply_step bench, sign-off run of commit 32fd316, core, amplifier and DAC extracted), back within 0.1% about 5 us after the step
-     - project row supply_step_pct (stretch, 10%), missed
+     - Measured first: 69% at tt, 94% at ss, -40 C, 53% at ff, 85 C (supply_step bench, sign-off run of commit 32fd316, core, amplifier and DAC extracted). Fixed by the folded amplifier, see 22 below.
+     - project row supply_step_pct (binding, 10%)
    * - 18
      - The start-up releases at 89.4% of nominal at ff, -40 C, 1.62 V, against the plan's 90%
      - medium
@@ -168,3 +168,57 @@ bench rather than by a reviewer.
      - medium
      - The first search decides bits 5 to 1 only and the second searches 4 bits over the sixteen codes from 12 below its result to 3 above. Both searches together keep nine trials, so the calibration takes the same 45 clocks. The controller bench (against the model, `make test` of commit 257c67a) ends on the model's nearest code for every one of the 64 codes, and the cal_offset bench (extracted, same run) gives code_error_steps 0 at every corner. Details in doc/failures.
      - ctrl bench (ctrl_bench_failures, ctrl_bench_codes); cal, cal_offset and whole on the transistors
+
+Review of the work beyond the specification
+-------------------------------------------
+
+The signed-off design was run outside CI on held-out decks and at the eight crossings, and a
+reviewer worked the plan for supply rejection, offset drift and the two modes by hand. Findings
+22 to 27 below are that review's. Row C2 was found while the repairs were run. Figures come from
+``make test`` of commit 1ba530d on a clean clone (core, amplifier and DAC extracted) unless a row
+says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 22
+     - 20 mV of supply ripple after READY moves every output by 13.5% (tt), 16.9% (ss, -40 C) and 10.9% (ff, 85 C) at 1 MHz, because the NMOS second stage with its Miller capacitor holds OUT, and with it VG, to ground above the loop's bandwidth
+     - high
+     - The amplifier is folded and its output referred to VDD: a PMOS common source from VDD with an NMOS sink, the Miller capacitor on the PMOS mirror's output node, the PMOS input pair into degenerated NMOS folding sinks with lvt cascodes. Supply step 4.9 to 7.5% and ripple at most 1.10% at 1 MHz over the corners; VG follows 94.9 to 97.2% of the 1 MHz ripple. A 3 pF capacitor from VCP to VDD, which brought VCP's tracking level with VG's, is held back because the model bench's block deck then lost its operating point over temperature (signoff/pending, vcp_tracking). Details in doc/folded-amplifier.md.
+     - project rows supply_step_pct (binding) and supply_ripple_pct; supply_sensitivity (stretch, datasheet curve)
+   * - 23
+     - ff, 85 C, 1.62 V, low resistors, 200 us ramp: settling 80.5 us against 80, because the core took 18 us from EN to CORE_OK while the first amplifier slewed VG down
+     - high
+     - The folded amplifier starts the core faster there, so no time had to come from the controller's waits. settling_ff_lv 69.2 us; the locked settling row 74.8 us at ss_cold.
+     - project row settling_ff_lv
+   * - 24
+     - RANGE rising during the second search moves the held VG by about 34 mV and mis-trims the part
+     - high
+     - Not built yet: belongs to the 2.5 uA range, which is listed as open in signoff/pending
+     - the range rows, when the mode is built
+   * - 25
+     - ptat_bias's branches see unequal drain voltages, so at tt its current rises only 14% from -40 to 85 C and moves 6.3% from 1.62 to 1.98 V
+     - high
+     - Designed but held out of the chip. In the cascoded cell (commit 71fec43) the pair that sets the law is on the NMOS side (nfet W=40 L=2 and eight of it over R, bodies on VSS, so I = VT ln 8 / R), with NMOS cascodes and a 1:1 lvt PMOS mirror whose diode still sets VPT, 14 of the core's 2.85 um resistor units and a start of its own. Alone it moves 0.09 to 0.14% from 1.62 to 1.98 V and rises by 1.40 to 1.41 from -40 to 85 C at the three corners. Its steeper tail exposed the DAC's mirror (C2), and the DAC's repair broke the search at ss, -40 C, so both wait for a buffered DAC gate node.
+     - signoff/pending (ptat_bias_law); ptat_line_pct and ptat_temp_ratio come back with the cell
+   * - 26
+     - RANGE with quarter units: sigma of one unit against a quarter of four is 0.43%, so a 1% ratio row misses somewhere in 120 draws
+     - medium
+     - Not built yet: the range's rows judge the ratio on the nominal part and mismatch by sigma, when the mode is built
+     - the range rows, when the mode is built
+   * - 27
+     - CI takes 1916 s before any new row
+     - medium
+     - The transient benches use KLU, the calibration runs keep ngspice's trtol of 7, the start-up bench takes longer steps with a smaller chgtol and vg_droop rides in the whole bench; the ripple rides in the supply-step runs. make test took 1343 s on a clean clone. Details in doc/run_cost.md.
+     - README (make test wall time, CPU seconds a bench)
+   * - C2
+     - With the truly PTAT tail the trim's weight fell by a sixth from -40 to 85 C, and tempco over mismatch at tt reached 157 ppm/C: the DAC's units (L=20) were mirrored from diodes at L=5, and in weak inversion that ratio moves with temperature; the old bias's shallow law had hidden it
+     - high
+     - Diodes of the units' own geometry (45 of W=2 L=20, MR at W=1, commit 5b479aa) gave -0.009 mV a code on the drift bench (was -0.109) and 55.4 to 88.6 ppm/C at tt over 30 samples, but the diode node then recovered so slowly from a code change that 17 of 30 samples at ss, -40 C calibrated to the wrong code (up to 8.85 mV). Held out with the PTAT bias; the next step is a buffer on the DAC's gate node. Details in doc/failures.
+     - signoff/pending (ptat_bias_law); ``make drift``

@@ -43,52 +43,55 @@ Two commands cover normal use. `make sim` builds the netlists and runs the whole
 
 ## Results
 
-The figures below come from `make test` of commit 257c67a on a clean clone with an empty HOME (`.ci/run`, 1952 s on an 8-core machine), which ended `SIGNOFF PASS` for watrim and for the three drawn blocks. In that run bg_core, err_amp and trim_dac are simulated from their capacitance-only extractions and every other block from its schematic netlist with estimated wire loads; signoff labels the rows "met on the schematic" because not every block is drawn. Each figure is the worst over the corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C, high resistors; ff_hot: ff, 1.98 V, 85 C, low resistors) and, where a row has samples, over 30 fixed-seed mismatch samples. The datasheet (doc/datasheet.md) has every row with its source and the main curves.
+The figures below come from `make test` of commit 1ba530d on a clean clone with an empty HOME (`.ci/run`, 1343 s on an 8-core machine), which ended `SIGNOFF PASS` for watrim and for the three drawn blocks. Stretch rows in the same run: offset_residual_stretch met at 0.534 mV (ss_cold sample 17), accuracy_untrimmed missed at 24.2% (ff_hot sample 9), supply_sensitivity met at 62.9 %/V (ss_cold). The sigma rows print sigma over mean as a fraction. In that run bg_core, err_amp and trim_dac are simulated from their capacitance-only extractions and every other block from its schematic netlist with estimated wire loads; signoff labels the rows "met on the schematic" because not every block is drawn. Each figure is the worst over the corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C, high resistors; ff_hot: ff, 1.98 V, 85 C, low resistors) and, where a row has samples, over 30 fixed-seed mismatch samples. The datasheet (doc/datasheet.md) has every row with its source and the main curves.
 
 | row | limit | figure | where |
 |---|---|---|---|
-| function_tt, worst output after calibration | 2% | 0.64% | tt |
-| function_corners | 25% | 15.5% | ff_hot |
-| settling, EN to every output within 1% | 80 us | 75.3 us | ss_cold, 200 us ramp |
-| offset_residual | 1.5 mV | 0.76 mV | ss_cold sample 29 |
-| offset_residual_stretch | 0.75 mV | 0.76 mV, missed | ss_cold sample 29 |
-| offset_before (reported) | none | -6.4 to 5.3 mV over 90 samples | |
-| accuracy_untrimmed (stretch) | 10% | 24.5%, missed | ff_hot sample 18 |
-| tempco, box method, code found at 27 C held | 120 ppm/C | 71.4 ppm/C | ff_hot |
-| sigma_src1 to sigma_src4 | 1.5% | 0.85% | src3, tt |
-| sigma_snk1, sigma_snk2 | 1.5% | 0.93% | snk2, tt |
-| line_compliance | 1% | 0.22% | ff_hot |
-| supply_current | 100 uA | 47.7 uA | tt |
-| phase_margin, start-up attached | 50 deg | 84.4 deg | ss_cold |
-| startup_time | 20 us | 2.0 us | ss_cold, 10 us ramp |
-| startup_release | 20 nA | 0.007 nA | ff_hot |
-| model_agreement, model against the chip over -40 to 85 C | 0.5% | 0.27% | tt |
-| ctrl_bench_failures | 0 | 0 | |
-| ctrl_bench_codes | 64 | 64 | |
-| ctrl_reset_unknown | 0 | 0 | |
-| flow_violations | 0 | 0 | |
-| flow_slack_slow | 0 ns | 0.226 ns | ss_n40C_1v60 |
-| flow_slack_fast | 0 ns | 0.112 ns | ff_n40C_1v95 |
+| function_tt | at most 2 | 1.57384 % | tt tramp=10u |
+| function_corners | at most 25 | 14.3848 % | ff_hot tramp=10u |
+| settling | at most 80 | 74.7663 us | ss_cold tramp=200u |
+| offset_residual | at most 1.5 | 0.533688 mV | ss_cold sample 17 |
+| tempco | at most 120 | 80.6669 ppm/C | ff_hot |
+| sigma_src1 | at most 0.015 | 0.007335557 | ss_cold temp=27, sigma/mean of 30 samples |
+| sigma_src2 | at most 0.015 | 0.006941183 | ss_cold temp=27, sigma/mean of 30 samples |
+| sigma_src3 | at most 0.015 | 0.006443823 | ss_cold temp=27, sigma/mean of 30 samples |
+| sigma_src4 | at most 0.015 | 0.005776765 | ss_cold temp=27, sigma/mean of 30 samples |
+| sigma_snk1 | at most 0.015 | 0.007033817 | ss_cold temp=27, sigma/mean of 30 samples |
+| sigma_snk2 | at most 0.015 | 0.006813584 | ss_cold temp=27, sigma/mean of 30 samples |
+| line_compliance | at most 1 | 0.5219344 % | ss_cold |
+| supply_current | at most 100 | 53.10923 uA | tt |
+| phase_margin | at least 50 | 75.1954 deg | ss_cold |
+| startup_time | at most 20 | 7.64405 us | ss_cold tramp=10u |
+| startup_release | at most 20 | 0.007031342 nA | ff_hot tramp=10u |
+| model_agreement | at most 0.5 | 0.3253 % | tt |
+| ctrl_bench_failures | at most 0 | 0 | tt |
+| ctrl_bench_codes | at least 64 | 64 | tt |
+| ctrl_reset_unknown | at most 0 | 0 | tt |
+| flow_violations | at most 0 | 0 | tt |
+| flow_slack_slow | at least 0 | 0.226 ns | tt |
+| flow_slack_fast | at least 0 | 0.112 ns | tt |
 
 The project's own rows, in the same run:
 
 | row | limit | figure | where |
 |---|---|---|---|
-| phase_margin_schematic, every block from its schematic | 50 deg | 84.9 deg | ss_cold |
-| tempco_mismatch | 120 ppm/C | 101.4 ppm/C | tt sample 10 |
-| tempco_same_sample | 0.1% | 0.00005% | tt sample 22 |
-| startup_mismatch | 20 us | 2.5 us | ss_cold sample 30 |
-| vg_droop over the hold | 1 mV | 0.23 mV | ss_cold |
-| dac_span | at least 20 mV | 24.0 mV | ff_hot |
-| dac_step | 1.0 mV | 0.89 mV | ss_cold |
-| startup_release_window | 50% to 90% | 58.8% to 79.5% | ff_hot, ss_cold |
-| startup_release_ff_cold | 50% to 90% | 84.1% | ff, -40 C, 1.62 V |
-| offset_forced_residual, +-10.5 mV forced | 1.5 mV | 0.35 mV | tt, -10.5 mV |
-| offset_forced_ready | READY, both signs | met | every corner |
-| code_error_steps | 1 step | 0 | every corner |
-| pd_current, EN low | 0.5 uA | 0.20 uA | ff_hot |
-| model_iout_tt, model output on its null at 27 C | 9.8 to 10.2 uA | 9.90 uA | tt |
-| supply_step_pct, 100 mV in 10 ns (stretch) | 10% | 93.6%, missed | ss_cold |
+| phase_margin_schematic | at least 50 | 73.8354 deg | ss_cold |
+| tempco_mismatch | at most 120 | 114.923 ppm/C | tt sample 13 |
+| tempco_same_sample | at most 0.1 | 0.0001386 % | tt sample 28 |
+| startup_mismatch | at most 20 | 8.45421 us | ss_cold tramp=10u sample 10 |
+| vg_droop | at most 1 | 0.22072 mV | ss_cold tramp=10u |
+| dac_span | at least 20 | 23.31169 mV | ff_hot |
+| dac_step | at most 1 | 0.8470455 mV | ss_cold |
+| startup_release_window | at least 50, at most 90 | 58.76603 % | ff_hot |
+| startup_release_ff_cold | at least 50, at most 90 | 84.09721 % | ff_hot temp=-40 vdd=1.62 |
+| offset_forced_residual | at most 1.5 | 0.930257 mV | ss_cold vos=10.5m |
+| offset_forced_ready | at least 1 | 1 | tt vos=10.5m |
+| code_error_steps | at most 1 | 1 | ss_cold vos=10.5m |
+| pd_current | at most 0.5 | 0.200098 uA | ff_hot |
+| model_iout_tt | at least 9.8, at most 10.2 | 9.89593 uA | tt |
+| supply_step_pct | at most 10 | 7.519676 % | ss_cold |
+| supply_ripple_pct | at most 2 | 1.09647 % | ss_cold |
+| settling_ff_lv | at most 80 | 69.2018 us | ff_hot tramp=200u vdd=1.62 |
 
 The four faults are caught: miller_cap_small by phase_margin_schematic (11.9 deg at ss_cold), q2_seven_units by model_iout_tt (9.57 uA), window_low_unclamped by ctrl_bench_failures (1 failure) and, in the bg_core configuration, q2_emitter_open by LVS. The stability bench reaches its operating point at ss_cold and ff_hot only through ngspice's transient fallback, which signoff notes; it prints a margin only where the loop gain at 100 Hz is at least 40 dB.
 
@@ -103,6 +106,24 @@ A run with every block from its schematic (`signoff sim signoff/watrim.toml --sc
 | ff_hot | 57.3 ppm/C | 108.3 ppm/C, sample 25 | none | 0.00004% | none |
 
 The miss at ss_cold is recorded here and in doc/failures with its cause (the amplifier's offset less the held trim drifts per sample) and the attempts at it. The sign-off run keeps the tempco_mismatch row at tt, where it is met, so nothing in that run fails on it and signoff/pending, which lists the sign-off run's open items, does not carry it. The tt column of the sign-off run of 257c67a gives the same 101.4 ppm/C for sample 10.
+
+With the folded amplifier the tempco bench was run over the 30 samples at ss_cold and at tt with `signoff sim` while designing (core, amplifier and DAC extracted, before the benches moved to KLU): 63.8 to 120.8 ppm/C at ss_cold over 29 samples, sample 9 over the limit and sample 28 stopped by a time-step error, and 54.2 to 105.9 ppm/C at tt. The miss is listed in signoff/pending (tempco_mismatch_corners). `make tempco-mismatch` was not run on the final commit.
+
+## Supply rejection
+
+The error amplifier is folded so that its output stage and its compensation are referred to VDD (doc/folded-amplifier.md). OUT is driven by a PMOS common source from VDD, and the Miller capacitor returns to the PMOS mirror's output node, a VSG below VDD. Above the loop's bandwidth VG therefore follows the supply, and every output device keeps its VSG through a supply step or ripple. The first amplifier's NMOS second stage held VG to ground there, so a 100 mV step moved the outputs by 53% to 94%.
+
+The supply_step bench calibrates the chip, steps VDD up and back down by 100 mV in 10 ns after READY, and then applies 20 mV of ripple for 30 us at 100 kHz and 5 us at 1 MHz. Tracking is a node's ripple amplitude as a share of the supply's. In `make test` of commit 1ba530d (core, amplifier and DAC extracted):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| worst output excursion after the steps (supply_step_pct, 10%) | 6.04% | 7.52% | 4.87% |
+| output ripple at 100 kHz | 0.15% | 0.27% | 0.11% |
+| output ripple at 1 MHz (supply_ripple_pct, 2%) | 0.68% | 1.10% | 0.42% |
+| VG tracking, 100 kHz / 1 MHz | 99.8% / 96.1% | 99.8% / 94.9% | 99.9% / 97.2% |
+| VCP tracking, 100 kHz / 1 MHz | 99.0% / 93.6% | 99.0% / 93.4% | 99.1% / 94.2% |
+
+The supply_ac bench (loop closed on code 32, start-up attached) gives the output's change per volt of supply from 100 Hz to 10 MHz: at most 62.9 %/V (ss_cold), against 676 %/V at 1 MHz at tt with the first amplifier. The datasheet has the curve.
 
 ## Model
 
@@ -154,7 +175,7 @@ The worst difference is 0.27% (model_agreement, limit 0.5%). Most of it is the a
 | codes clamped at 0 or 63 | none |
 | draws where the second search changed the first result | 10,104 |
 
-Every miss against 1.5% comes from the terms that calibration does not remove, M1 against M2 and the tap ratios above all. A residual offset above half a step (0.39 mV) arises where the second search, run at the current held on the first result, ends one code from the closed loop's best. The failing draws are listed in build/yield/summary.txt, which is not committed. The transistors' own residual offset (cal bench, 90 samples) is centred at +0.25 mV at tt, +0.39 mV at ss_cold and -0.03 mV at ff_hot, while the model's is centred at 0: the comparison on the transistors has a systematic offset that the model's comparator does not carry. That shift was not traced further.
+Every miss against 1.5% comes from the terms that calibration does not remove, M1 against M2 and the tap ratios above all. A residual offset above half a step (0.39 mV) arises where the second search, run at the current held on the first result, ends one code from the closed loop's best. The failing draws are listed in build/yield/summary.txt, which is not committed. The transistors' own residual offset after calibration (cal bench, 30 samples a corner, `make test` of commit 1ba530d) is centred at -0.019 mV at tt, -0.006 mV at ss_cold and -0.003 mV at ff_hot. With the first amplifier it was centred at +0.25 mV and +0.39 mV at tt and ss_cold, which took offset_residual_stretch to 0.76 mV. The folded amplifier's equaliser leaves its first stage within 8 to 10 mV of the trip point, and its two first-stage nodes are drawn alike (LOADA 27.6 fF against LOADB 27.2 fF, where the first layout had 12 against 36 fF). Which of the two carried the shift was not separated.
 
 ## Controller
 
@@ -191,12 +212,13 @@ The project needs the chip machine image's tools: ngspice 45 with d_cosim, xsche
 | `make layout` | draws bg_core, err_amp and trim_dac in Magic and writes their .mag and GDS into build/layout/ (part of `make`) |
 | `make crossings` | runs each block's shortest bench at the eight crossings of doc/crossings.md (outside CI) |
 | `make tempco-mismatch` | runs the tempco bench over 30 mismatch samples at tt, ss_cold and ff_hot (outside CI) |
+| `make drift` | the amplifier's offset less the held trim from -40 to 85 C over 30 samples at tt, amplifier, DAC and ptat_bias from their schematics (outside CI) |
 | `make flow` | places and routes the controller with ORFS in build/flow/ and prints the flow bench's three figures |
 | `make yield` | runs the calibration yield on the model from the last `make test` (outside CI) |
 | `make plots` | draws the datasheet's curves into doc/plots/ from the last `make test` and `make yield`, installing gnuplot if it is missing (outside CI) |
 | `make test` | the test command: builds, runs the tcltest suites, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-CI runs `.ci/run`, which installs what the build uses and calls `make test`. On a clean clone of commit 257c67a with an empty HOME, on an 8-core machine with nothing else running, `make test` took 1952 s (33 minutes), nearly all of it in `signoff run` of signoff/watrim.toml, and ended as in the Results above. That run keeps the eight cores busy: its benches took 14,565 CPU-seconds (4.0 CPU-hours), each bench's share being the sum of its ngspice or command runs' wall times:
+CI runs `.ci/run`, which installs what the build uses and calls `make test`. On a clean clone of commit 1ba530d with an empty HOME, on an 8-core machine with nothing else running, `make test` took 1343 s. The per-bench CPU times below are of the earlier run of commit 257c67a, where `make test` took 1952 s (33 minutes), nearly all of it in `signoff run` of signoff/watrim.toml, and ended as in the Results above. That run keeps the eight cores busy: its benches took 14,565 CPU-seconds (4.0 CPU-hours), each bench's share being the sum of its ngspice or command runs' wall times:
 
 | bench | runs | CPU time |
 |---|---|---|

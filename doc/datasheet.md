@@ -38,7 +38,7 @@ Calibration removes the amplifier's offset only. The mismatch of M1 against M2, 
 
 ## Performance
 
-Every figure below comes from `make test` of commit 257c67a (`signoff run signoff/watrim.toml`, clean clone, `SIGNOFF PASS`). Each is the worst over tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors) and ff_hot (ff, 1.98 V, 85 C, low resistors) and, where a row has samples, over 30 fixed-seed mismatch samples. In the source column, "extracted" means the chip with the core, the amplifier and the trim DAC simulated from their capacitance-only extractions and every other block from its schematic with estimated wire loads.
+The error amplifier has since been folded with its output referred to VDD. The README's Results and Supply rejection sections carry the figures of `make test` of commit 1ba530d (SIGNOFF PASS, supply_step_pct 7.5%, supply_ripple_pct 1.10%, offset_residual 0.53 mV); this table and the curves have not been redrawn from that run yet. Every figure below comes from `make test` of commit 257c67a (`signoff run signoff/watrim.toml`, clean clone, `SIGNOFF PASS`). Each is the worst over tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors) and ff_hot (ff, 1.98 V, 85 C, low resistors) and, where a row has samples, over 30 fixed-seed mismatch samples. In the source column, "extracted" means the chip with the core, the amplifier and the trim DAC simulated from their capacitance-only extractions and every other block from its schematic with estimated wire loads.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
