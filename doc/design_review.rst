@@ -193,7 +193,7 @@ says otherwise.
      - The amplifier is folded and its output referred to VDD: a PMOS common source from VDD with an NMOS sink, the Miller capacitor on the PMOS mirror's output node, the PMOS input pair into degenerated NMOS folding sinks with lvt cascodes. Supply step 4.9 to 7.5% and ripple at most 1.10% at 1 MHz over the corners; VG follows 94.9 to 97.2% of the 1 MHz ripple. A 3 pF capacitor from VCP to VDD, which brought VCP's tracking level with VG's, is held back because the model bench's block deck then lost its operating point over temperature (signoff/pending, vcp_tracking). Details in doc/folded-amplifier.md.
      - project rows supply_step_pct (binding) and supply_ripple_pct; supply_sensitivity (stretch, datasheet curve)
    * - 23
-     - ff, 85 C, 1.62 V, low resistors, 200 us ramp: settling 80.5 us against 80, because the core took 18 us from EN to CORE_OK while the first amplifier slewed VG down
+     - ff, 85 C, 1.62 V, low resistors, 200 us ramp: settling 80.5 us against 80, because the core took 18 us from EN to CORE_OK while the first amplifier slewed VG down (whole bench, signoff sim of bbe55a9 at that crossing, core, amplifier and DAC extracted)
      - high
      - The folded amplifier starts the core faster there, so no time had to come from the controller's waits. settling_ff_lv 69.2 us; the locked settling row 74.8 us at ss_cold.
      - project row settling_ff_lv
@@ -205,7 +205,7 @@ says otherwise.
    * - 25
      - ptat_bias's branches see unequal drain voltages, so at tt its current rises only 14% from -40 to 85 C and moves 6.3% from 1.62 to 1.98 V
      - high
-     - Designed but held out of the chip. In the cascoded cell (commit 71fec43) the pair that sets the law is on the NMOS side (nfet W=40 L=2 and eight of it over R, bodies on VSS, so I = VT ln 8 / R), with NMOS cascodes and a 1:1 lvt PMOS mirror whose diode still sets VPT, 14 of the core's 2.85 um resistor units and a start of its own. Alone it moves 0.09 to 0.14% from 1.62 to 1.98 V and rises by 1.40 to 1.41 from -40 to 85 C at the three corners. Its steeper tail exposed the DAC's mirror (C2), and the DAC's repair broke the search at ss, -40 C, so both wait for a buffered DAC gate node.
+     - Designed but held out of the chip. In the cascoded cell (commit 71fec43) the pair that sets the law is on the NMOS side (nfet W=40 L=2 and eight of it over R, bodies on VSS, so I = VT ln 8 / R), with NMOS cascodes and a 1:1 lvt PMOS mirror whose diode still sets VPT, 14 of the core's 2.85 um resistor units and a start of its own. Alone it moves 0.09 to 0.14% from 1.62 to 1.98 V and rises by 1.40 to 1.41 from -40 to 85 C at the three corners (its block bench, schematic, signoff sim while designing). Its steeper tail exposed the DAC's mirror (C2), and the DAC's repair broke the search at ss, -40 C, so both wait for a buffered DAC gate node.
      - signoff/pending (ptat_bias_law); ptat_line_pct and ptat_temp_ratio come back with the cell
    * - 26
      - RANGE with quarter units: sigma of one unit against a quarter of four is 0.43%, so a 1% ratio row misses somewhere in 120 draws
@@ -220,5 +220,5 @@ says otherwise.
    * - C2
      - With the truly PTAT tail the trim's weight fell by a sixth from -40 to 85 C, and tempco over mismatch at tt reached 157 ppm/C: the DAC's units (L=20) were mirrored from diodes at L=5, and in weak inversion that ratio moves with temperature; the old bias's shallow law had hidden it
      - high
-     - Diodes of the units' own geometry (45 of W=2 L=20, MR at W=1, commit 5b479aa) gave -0.009 mV a code on the drift bench (was -0.109) and 55.4 to 88.6 ppm/C at tt over 30 samples, but the diode node then recovered so slowly from a code change that 17 of 30 samples at ss, -40 C calibrated to the wrong code (up to 8.85 mV). Held out with the PTAT bias; the next step is a buffer on the DAC's gate node. Details in doc/failures.
+     - Diodes of the units' own geometry (45 of W=2 L=20, MR at W=1, commit 5b479aa) gave -0.009 mV a code on the drift bench (was -0.109) and 55.4 to 88.6 ppm/C at tt over 30 samples (both on the schematic, signoff sim while designing), but the diode node then recovered so slowly from a code change that 17 of 30 samples at ss, -40 C calibrated to the wrong code (up to 8.85 mV). Held out with the PTAT bias; the next step is a buffer on the DAC's gate node. Details in doc/failures.
      - signoff/pending (ptat_bias_law); ``make drift``

@@ -93,7 +93,7 @@ The project's own rows, in the same run:
 | supply_ripple_pct | at most 2 | 1.09647 % | ss_cold |
 | settling_ff_lv | at most 80 | 69.2018 us | ff_hot tramp=200u vdd=1.62 |
 
-The four faults are caught: miller_cap_small by phase_margin_schematic (11.9 deg at ss_cold), q2_seven_units by model_iout_tt (9.57 uA), window_low_unclamped by ctrl_bench_failures (1 failure) and, in the bg_core configuration, q2_emitter_open by LVS. The stability bench reaches its operating point at ss_cold and ff_hot only through ngspice's transient fallback, which signoff notes; it prints a margin only where the loop gain at 100 Hz is at least 40 dB.
+The four faults are caught: miller_cap_small by phase_margin_schematic (7.3 deg at ss_cold, on the folded amplifier), q2_seven_units by model_iout_tt (9.57 uA), window_low_unclamped by ctrl_bench_failures (1 failure) and, in the bg_core configuration, q2_emitter_open by LVS. With the first amplifier the stability bench reached its operating point at ss_cold and ff_hot only through ngspice's transient fallback; the run of 1ba530d printed no such note. The bench prints a margin only where the loop gain at 100 Hz is at least 40 dB.
 
 A run with every block from its schematic (`signoff sim signoff/watrim.toml --schematic`, every bench) was last made at commit 32fd316, before the controller's searches changed, and met every locked row, offset_residual_stretch included (0.67 mV).
 
@@ -218,32 +218,33 @@ The project needs the chip machine image's tools: ngspice 45 with d_cosim, xsche
 | `make plots` | draws the datasheet's curves into doc/plots/ from the last `make test` and `make yield`, installing gnuplot if it is missing (outside CI) |
 | `make test` | the test command: builds, runs the tcltest suites, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-CI runs `.ci/run`, which installs what the build uses and calls `make test`. On a clean clone of commit 1ba530d with an empty HOME, on an 8-core machine with nothing else running, `make test` took 1343 s. The per-bench CPU times below are of the earlier run of commit 257c67a, where `make test` took 1952 s (33 minutes), nearly all of it in `signoff run` of signoff/watrim.toml, and ended as in the Results above. That run keeps the eight cores busy: its benches took 14,565 CPU-seconds (4.0 CPU-hours), each bench's share being the sum of its ngspice or command runs' wall times:
+CI runs `.ci/run`, which installs what the build uses and calls `make test`. On a clean clone of commit 1ba530d with an empty HOME, on an 8-core machine with nothing else running, `make test` took 1343 s, nearly all of it in `signoff run` of signoff/watrim.toml (spec 1275 s), and ended as in the Results above. Its benches took 9,215 CPU-seconds, each bench's share being the sum of its ngspice or command runs' wall times, read from the start and end times of each run's command and log files in build/signoff/watrim/spec:
 
 | bench | runs | CPU time |
 |---|---|---|
-| cal | 183 | 7017 s |
-| tempco | 33 | 4021 s |
-| startup | 69 | 1357 s |
-| untrimmed | 90 | 722 s |
-| whole | 12 | 533 s |
-| cal_offset | 6 | 284 s |
-| supply_step | 3 | 191 s |
-| flow | 1 | 119 s |
-| dac | 3 | 108 s |
-| model | 1 | 75 s |
-| line | 3 | 42 s |
+| cal | 180 | 3723 s |
+| tempco | 33 | 3186 s |
+| whole | 14 | 640 s |
+| untrimmed | 90 | 494 s |
+| supply_step | 3 | 288 s |
+| startup | 69 | 195 s |
+| dac | 3 | 158 s |
+| cal_offset | 6 | 148 s |
+| flow | 1 | 116 s |
+| model | 1 | 100 s |
+| line | 3 | 38 s |
 | idle | 1 | 37 s |
-| stab | 3 | 15 s |
-| ctrl | 1 | 15 s |
-| pd_current | 3 | 12 s |
-| stab_schematic | 3 | 11 s |
+| stab | 3 | 25 s |
+| stab_schematic | 3 | 18 s |
+| supply_ac | 3 | 17 s |
+| ctrl | 1 | 13 s |
+| pd_current | 3 | 11 s |
 | release | 4 | 6 s |
 | ctrl_reset | 1 | under 1 s |
 
-The faults took 67 s more. The tempco bench powers the chip up 14 times a sample, 40 us each; at ss, 1.62 V a slow sample runs some points again over 100 us (`make tempco-mismatch` above).
+The faults took 96 s more. The run of 257c67a, before the changes below and the folded amplifier, took 1952 s and 14,565 CPU-seconds (cal 7017 s, tempco 4021 s).
 
-Since that run the transient benches use the KLU solver, and the cal, untrimmed, cal_offset and tempco calibration runs restore the trtol of 7 that ngspice lowers for XSPICE devices. The start-up bench takes longer steps with a smaller chgtol, and vg_droop is read from the whole bench, so the cal bench makes 180 runs. In matched runs at tt and ss_cold no figure that a row reads moved by more than 0.001 mV, 0.01% or 0.01 us, apart from the start-up's release current with the 200 us ramp, which the old step read low. They put the sign-off run at about 7,700 CPU-seconds. The note "Sign-off run cost" in doc/ has the runs, the bounds and the estimate for each bench.
+Since that run the transient benches use the KLU solver, and the cal, untrimmed, cal_offset and tempco calibration runs restore the trtol of 7 that ngspice lowers for XSPICE devices. The start-up bench takes longer steps with a smaller chgtol, and vg_droop is read from the whole bench, so the cal bench makes 180 runs. In matched runs at tt and ss_cold no figure that a row reads moved by more than 0.001 mV, 0.01% or 0.01 us, apart from the start-up's release current with the 200 us ramp, which the old step read low. They put the sign-off run at about 7,700 CPU-seconds before the supply rows and the folded amplifier were added; the run above measured 9,215. The note "Sign-off run cost" in doc/ has the runs, the bounds and the estimate for each bench.
 
 ## Layout
 
@@ -252,10 +253,10 @@ The core, the amplifier and the trim DAC are drawn in Magic by one Tcl script ea
 | block | placement | area | wiring | own row (extracted, worst corner) |
 |---|---|---|---|---|
 | bg_core | 5 x 5 PNP array, Q1 central, Q2 around it, dummy ring; R1 and the four R2 strings in one interdigitated row of 56 units with dummy ends; M1 and M2 as one ABBA device, cascodes beside | 20501 um2 | 515 fF | branch current 8.77 uA (8 to 13 uA), ss_cold |
-| err_amp | input pair ABBA in its own n-well on CS; loads ABBAAB beside M6 in one row; 53 x 53 um MIM beside | 8734 um2 | 687 fF | input offset -0.30 mV (within +-1 mV), ss_cold |
-| trim_dac | one column of 63 unit sinks, the diodes and the half-step unit, every group mirrored about the centre, dummies at both ends; switches beside | 9982 um2 | 505 fF | step error 0.24% (2%), ff_hot |
+| err_amp | input pair as one four-finger cell (A B B A) in its own n-well on CS; folding sinks A B B A A B, mirror A B B A beside M6; 54 resistor units in one interleaved row; 53 x 53 um MIM beside the PMOS row | 42134 um2 | 1677 fF | input offset -0.061 mV (within +-1 mV), ff_hot |
+| trim_dac | one column of 63 unit sinks, the diodes and the half-step unit, every group mirrored about the centre, dummies at both ends; switches beside | 9982 um2 | 505 fF | step error 0.24% (2%, normal and compare mode and the half-step shift), ff_hot |
 
-Areas, wiring capacitance and the block rows come from `signoff run` of each analog configuration, extracted, in `make test` of commit fc76e27 (the same as in the runs of 32fd316 and 257c67a). The pictures in doc/layout/ are drawn from the GDS by doc/layout/layout_png.py (KLayout's Python module).
+Areas, wiring capacitance and the block rows come from `signoff run` of each analog configuration, extracted, in `make test` of commit 1ba530d. The pictures in doc/layout/ are drawn from the GDS by doc/layout/layout_png.py (KLayout's Python module).
 
 A layout fault is planted by tests/faults/q2_emitter_open.patch, which leaves one Q2 emitter off the E2 ring; the bg_core configuration's LVS catches it.
 
