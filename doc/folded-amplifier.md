@@ -135,4 +135,4 @@ The supply-step bench applies a 100 mV step in 10 ns and then 20 mV of ripple at
 
 Without its capacitor VCP followed 89 to 90% of the ripple at 1 MHz, because the loads on VCP that return to ground (the cascodes' gate-drain overlap to grounded outputs, the wire and the NMOS drain of the bias branch) stand against an impedance of about 145 kohm, mostly the triode device that sets the mirrors' drain voltage. A 3 pF lvt PMOS capacitor from VCP to VDD in the cascode bias brings it to 96.8 to 96.9%, level with VG at tt and ss, -40 C and 0.3% below it at ff, 85 C. At 100 kHz VCP stays about 1% below VG. There the error comes from the VCP branch's own current: it is a copy of VG's current (MCOPY), and the small lag of VG behind VDD gives it a ripple that the branch's 0.35 V of VSD-setting drop turns into VCP ripple. A capacitor cannot remove it, and a larger one costs at 100 kHz what it gains at 1 MHz. The outputs hardly see it: with or without the capacitor the 1 MHz output ripple changes by 2%, because a cascode's gate voltage reaches its drain current only through the main device's output resistance.
 
-The VCP capacitor is not in the chip yet. With it the model bench's block deck (core, cascode bias and bank on a bench amplifier, swept over temperature in 5 C steps) loses its operating point at the cold end, and finer steps or more node sets made it pass in some runs but not in others. cas_bias therefore stays as it was, VCP follows 93.4 to 94.2% of the 1 MHz ripple against VG's 94.9 to 97.2%, and the item is listed in signoff/pending.
+The VCP capacitor is not in the chip yet. With it the model bench's block deck (core, cascode bias and bank on a bench amplifier, swept over temperature in 5 C steps) loses its operating point at the cold end, and finer steps or more node sets made it pass in some runs but not in others. cas_bias therefore stays as it was. In `make test` of commit 1ba530d (extracted) VCP follows 93.4 to 94.2% of the 1 MHz ripple against VG's 94.9 to 97.2%, more than the 89 to 90% above, which came from the amplifier of d99056e, and the item is listed in signoff/pending.
