@@ -157,6 +157,8 @@ if {[string first $anchor $dac] < 0} {
     fail "benches/dac_transfer.sp no longer prints its offset scan as expected"
 }
 set title [lindex [split $dac "\n"] 0]
+# The copy runs from the run folder, so an include named relative to benches/ gets its full path.
+set dac [regsub -all -line {^(\.include\s+)([^/\s]\S*)\s*$} $dac "\\1[file join $root benches]/\\2"]
 set dac [string map [list $anchor "set wr_singlescale\nset wr_vecnames\nwrdata [file join $dir dac.dat] offset\n"] \
     [string range $dac [string length $title] end]]
 run_deck dac [join [list $title ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" $dac] "\n"]
