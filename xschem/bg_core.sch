@@ -72,7 +72,7 @@ C {lab_pin.sym} 440 -80 0 0 {name=l25 lab=VSS}
 C {lab_pin.sym} 480 -50 0 1 {name=l26 lab=VSS}
 T {eight units: dVBE = VT ln 8 = 53.8 mV at 27 C} 500 -130 0 0 0.2 0.2 {}
 T {RESISTORS: res_high_po_2p85 units L=47.1, 5.51 kohm each, a width that the kit draws} 0 40 0 0 0.3 0.3 {}
-T {2 um width keeps tap-ratio mismatch low, heads under 5% of a unit} 0 70 0 0 0.2 0.2 {}
+T {2.85 um width keeps tap-ratio mismatch low, heads under 5% of a unit} 0 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 460 180 0 0 {name=R1[1:0] L=47.1 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 460 150 0 0 {name=l27 lab=B,NR1}
 C {lab_pin.sym} 460 210 0 0 {name=l28 lab=NR1,E2}
