@@ -58,7 +58,6 @@ vsrc3 src3 0 pwl(0 0 {tramp} {vdd/2-0.1})
 vsrc4 src4 0 pwl(0 0 {tramp} {vdd/2-0.1})
 vsnk1 snk1 0 pwl(0 0 {tramp} {vdd/2+0.1})
 vsnk2 snk2 0 pwl(0 0 {tramp} {vdd/2+0.1})
-.option klu
 .tran 100n 120u uic
 
 * RESIDUAL, CODE AND READY

@@ -1,6 +1,4 @@
 * EN and CLK drivers and the chip, shared by the transient benches
-* KLU gives the same figures as the default solver, in less time.
-.option klu
 .include ../spice/watrim.spice
 .include ../spice/watrim_logic.spice
 .include ../build/watrim_analog.spice

@@ -19,7 +19,7 @@ source [file join [file dirname [info script]] chip_runs.tcl]
 # The calibration run restores the analog trtol of 7, which ngspice cuts to 1 for XSPICE devices.
 # It finds the same code, and its output moves by less than 0.0001%. The steps keep 1, because at
 # 7 the box figure moved by up to 0.012 ppm/C.
-set common [join [list [chip_deck "watrim tempco run" $root] ".option klu"] "\n"]
+set common [chip_deck "watrim tempco run" $root]
 
 # CALIBRATION AT 27 C
 set calibrate [join [list $common \

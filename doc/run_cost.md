@@ -77,3 +77,9 @@ Scaling each bench's CPU time in the sign-off run of 257c67a by the ratio above 
 | total | 14,565 s | 7,700 s |
 
 The next sign-off run records the measured figure in the README.
+
+## KLU taken out of the chip benches
+
+`make crossings` of commit 7c31849 (core, amplifier and DAC extracted, `-j 3`) stopped on "Timestep too small" in 5 of the 16 cal_offset runs (ss_cold_hv both offsets, ff_hot_rhigh and fs_27 at +10.5 mV, fs_27 at -10.5 mV) and in 2 of the 8 supply_step runs (ss_hot_lv, fs_27). Each stopped half a microsecond after a clock edge, with the step at 1e-19 s. The same eight cal_offset runs and four supply_step runs with the chip fixture and cal_offset on ngspice's default solver all ran to the end and met their rows (`signoff sim signoff/crossings/crossings.toml cal_offset supply_step --corner fs_27,ss_cold_hv,ff_hot_rhigh,ss_hot_lv --samples 0 -j 3`). A trtol of 1 instead of 7 in the failing cal_offset deck stopped the same way, so the solver is the cause. The tempco sample at ss_cold that stopped on a time-step error earlier (sample 28, see signoff/pending) ran with KLU as well.
+
+The chip fixture, cal_offset and the tempco bench therefore use the default solver again. On the same crossings a single run took 25 to 33 s for cal_offset and 95 to 107 s for supply_step without KLU, against 14 to 27 s and 84 to 91 s with it where it finished, so the chip benches cost about 15% more. The start-up bench, which has no XSPICE devices and stopped nowhere, keeps KLU.
