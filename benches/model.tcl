@@ -4,7 +4,7 @@ set script_name model
 source [file join [file dirname [info script]] wrdata.tcl]
 source [file join [file dirname [info script]] model_fit.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP} {
     if {![info exists env($name)]} {
         fail "$name is not set"
     }
@@ -37,8 +37,7 @@ proc fit {rows what} {
 # the taps within 0.1 mV; the fit reads the node voltages that result. Each temperature sweep
 # starts at 25 C, where the operating point is found, and walks out to one end.
 set r2_units 26
-set blocks [list \
-    "* watrim model fit: blocks" \
+set circuit [list \
     ".include $env(SIGNOFF_HEADER)" \
     ".include $env(SIGNOFF_NETLIST)" \
     "vsup vdd 0 {vdd}" \
@@ -48,16 +47,16 @@ set blocks [list \
     "xcas vdd 0 vg vcp vcn cas_bias" \
     "xbank vdd 0 vg vcp vcn src1 src2 src3 src4 snk1 snk2 bias_bank" \
     "evg vg 0 inb ina 1e4" \
-    ".nodeset v(vg)={vdd-1.26}"]
+    ".options reltol=1e-6"]
 foreach output {src1 src2 src3 src4} {
-    lappend blocks "v$output $output 0 {vdd/2-0.1}"
+    lappend circuit "v$output $output 0 {vdd/2-0.1}"
 }
 foreach output {snk1 snk2} {
-    lappend blocks "v$output $output 0 {vdd/2+0.1}"
+    lappend circuit "v$output $output 0 {vdd/2+0.1}"
 }
 # R1 and R2 as the core draws them, from 2 um units of L = 47.1 with the body at VSS, each
 # across its own voltage in the core.
-lappend blocks \
+lappend circuit \
     "vr1 r1top 0 0.72" \
     "vr1b r1bottom 0 0.667" \
     "xr1a r1top r1mid 0 sky130_fd_pr__res_high_po_2p85 L=47.1 mult=1 m=1" \
@@ -65,31 +64,79 @@ lappend blocks \
     "vr2 r2n0 0 0.72"
 for {set unit 0} {$unit < $r2_units} {incr unit} {
     set bottom [expr {$unit == $r2_units - 1 ? "0" : "r2n[expr {$unit + 1}]"}]
-    lappend blocks "xr2u$unit r2n$unit $bottom 0 sky130_fd_pr__res_high_po_2p85 L=47.1 mult=1 m=1"
+    lappend circuit "xr2u$unit r2n$unit $bottom 0 sky130_fd_pr__res_high_po_2p85 L=47.1 mult=1 m=1"
 }
+
+proc block_deck {name nodesets analyses} {
+    global circuit
+    return [join [list "* watrim model fit: $name" {*}$circuit {*}$nodesets \
+        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" {*}$analyses \
+        "quit" ".endc" ".end" ""] "\n"]
+}
+
 set vectors {icore va vb ve2 vina isrc isnk r1 r2}
 set derived [list \
     "let icore = -i(vcore)/2" "let va = v(a)" "let vb = v(xcore.b)" "let ve2 = v(xcore.e2)" \
     "let vina = v(ina)" "let isrc = i(vsrc1)" "let isnk = -i(vsnk1)" \
     "let r1 = (0.72 - 0.667)/(-i(vr1))" "let r2 = 0.72/(-i(vr2))"]
-lappend blocks ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
-foreach {name sweep} {hot "25 85 5" cold "25 -40 -5"} {
-    lappend blocks "dc temp $sweep" {*}$derived "wrdata [file join $dir blocks_$name.dat] $vectors"
-}
-# Supply and output voltage at the corner's temperature
-lappend blocks \
-    "dc vsup [expr {$vdd - 0.09}] [expr {$vdd + 0.09}] 0.03" "let isrc = i(vsrc1)" \
-    "wrdata [file join $dir line_supply.dat] isrc" \
-    "dc vsrc1 0.3 [expr {$vdd - 0.5}] 0.1" "let isrc = i(vsrc1)" \
-    "wrdata [file join $dir line_output.dat] isrc" \
-    "quit" ".endc" ".end" ""
-run_deck blocks [join $blocks "\n"]
 
-set hot [read_table [file join $dir blocks_hot.dat]]
-set cold [read_table [file join $dir blocks_cold.dat]]
+# Every node voltage of an analysis's last point, as node sets for the next deck.
+proc nodesets_in {path} {
+    lassign [read_table $path] names rows
+    set nodesets {}
+    foreach node [lrange $names 1 end] volts [lrange [lindex $rows end] 1 end] {
+        if {[string first "#" $node] < 0} {
+            lappend nodesets ".nodeset v($node)=$volts"
+        }
+    }
+    return $nodesets
+}
+
+# TEMPERATURE WALKS
+# One operating point a process, each from every node of the last. In the compatibility mode
+# that signoff sets (hsa), ngspice solves each point of a dc sweep from scratch, and at ss_cold
+# such points fell through gmin and source stepping to a transient operating point that failed
+# or never ended. From a neighbouring point Newton stops early: at reltol 1e-4 the core current
+# still came out 95 ppm low at 70 C. At 1e-6 every point is within 3 ppm of a solve from scratch.
+set nodesets(start) [list ".nodeset v(vg)={vdd-1.26}"]
+foreach {name first last step} {hot 25 85 5 cold 25 -40 -5} {
+    set rows {}
+    set previous $nodesets(start)
+    for {set celsius $first} {$celsius * $step <= $last * $step} {incr celsius $step} {
+        set point ${name}_$celsius
+        run_deck blocks_$point [block_deck "blocks at $celsius C" $previous [list \
+            "dc temp $celsius $celsius 1" "wrdata [file join $dir nodes_$point.dat] all" \
+            {*}$derived "wrdata [file join $dir blocks_$point.dat] $vectors"]]
+        lassign [read_table [file join $dir blocks_$point.dat]] names table
+        lappend rows {*}$table
+        set previous [nodesets_in [file join $dir nodes_$point.dat]]
+        set nodesets($celsius) $previous
+        if {$celsius == $first && $name eq "hot"} {
+            set nodesets(start) $previous
+        }
+    }
+    set $name [list $names $rows]
+}
 foreach name [concat temp-sweep $vectors] {
     set values($name) [concat [lreverse [lrange [column $cold $name] 1 end]] [column $hot $name]]
 }
+
+# LINE TERMS AT THE CORNER
+# Every point of these sweeps is solved from scratch as well, so each starts from the node sets
+# of the walk's point nearest the corner's temperature.
+set nearest [lindex $values(temp-sweep) 0]
+foreach celsius $values(temp-sweep) {
+    if {abs($celsius - $env(SIGNOFF_TEMP)) < abs($nearest - $env(SIGNOFF_TEMP))} {
+        set nearest $celsius
+    }
+}
+set nearest [expr {int($nearest)}]
+run_deck line_supply [block_deck "supply at the corner" $nodesets($nearest) [list \
+    "dc vsup [expr {$vdd - 0.09}] [expr {$vdd + 0.09}] 0.03" "let isrc = i(vsrc1)" \
+    "wrdata [file join $dir line_supply.dat] isrc"]]
+run_deck line_output [block_deck "output at the corner" $nodesets($nearest) [list \
+    "dc vsrc1 0.3 [expr {$vdd - 0.5}] 0.1" "let isrc = i(vsrc1)" \
+    "wrdata [file join $dir line_output.dat] isrc"]]
 
 # JUNCTIONS
 # VEB1 = gap (1 - T/T0) + veb0 T/T0 - curvature VT ln(T/T0); dVBE = emission VT ln 8
