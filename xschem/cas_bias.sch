@@ -76,3 +76,11 @@ C {lab_pin.sym} 1080 400 0 0 {name=l31 lab=VCN}
 C {lab_pin.sym} 1120 430 0 1 {name=l32 lab=VSS}
 C {lab_pin.sym} 1120 400 0 1 {name=l33 lab=VSS}
 T {copy of MNSET} 1260 375 0 0 0.2 0.2 {}
+T {SUPPLY TRACKING} 1040 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 600 0 0 {name=CVP model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1100 570 0 0 {name=l34 lab=VCP}
+C {lab_pin.sym} 1100 630 0 0 {name=l35 lab=VDD}
+T {5 pF to VDD, 4.5 pF at low cap: against the branch's 145 kohm
+VCP then follows 1 MHz supply ripple at least as closely as VG.
+MIM rather than MOS, so no DC operating point sees it.
+Bottom plate on VDD keeps its substrate capacitance off VCP.} 1260 575 0 0 0.2 0.2 {}
