@@ -190,7 +190,7 @@ says otherwise.
    * - 22
      - 20 mV of supply ripple after READY moves every output by 13.5% (tt), 16.9% (ss, -40 C) and 10.9% (ff, 85 C) at 1 MHz, because the NMOS second stage with its Miller capacitor holds OUT, and with it VG, to ground above the loop's bandwidth
      - high
-     - The amplifier is folded and its output referred to VDD: a PMOS common source from VDD with an NMOS sink, the Miller capacitor on the PMOS mirror's output node, the PMOS input pair into degenerated NMOS folding sinks with lvt cascodes. Supply step 4.9 to 7.5% and ripple at most 1.10% at 1 MHz over the corners; VG follows 94.9 to 97.2% of the 1 MHz ripple. A 3 pF capacitor from VCP to VDD, which brought VCP's tracking level with VG's, is held back because the model bench's block deck then lost its operating point over temperature (signoff/pending, vcp_tracking). Details in doc/folded-amplifier.md.
+     - The amplifier is folded and its output referred to VDD: a PMOS common source from VDD with an NMOS sink, the Miller capacitor on the PMOS mirror's output node, the PMOS input pair into degenerated NMOS folding sinks with lvt cascodes. Supply step 4.9 to 7.5% and ripple at most 1.10% at 1 MHz over the corners; VG follows 94.9 to 97.2% of the 1 MHz ripple. A 5 pF MIM capacitor from VCP to VDD (commit 85e2a89) makes VCP follow 97.9 to 98.6% of the 1 MHz ripple, more than VG, and the model bench walks the temperature one operating point at a time, so its block deck converges with the capacitor in place (doc/failures/model-bench-vcp-capacitor.md). Details in doc/folded-amplifier.md.
      - project rows supply_step_pct (binding) and supply_ripple_pct; supply_sensitivity (stretch, datasheet curve)
    * - 23
      - ff, 85 C, 1.62 V, low resistors, 200 us ramp: settling 80.5 us against 80, because the core took 18 us from EN to CORE_OK while the first amplifier slewed VG down (whole bench, signoff sim of bbe55a9 at that crossing, core, amplifier and DAC extracted)

@@ -123,6 +123,8 @@ The supply_step bench calibrates the chip, steps VDD up and back down by 100 mV 
 | VG tracking, 100 kHz / 1 MHz | 99.8% / 96.1% | 99.8% / 94.9% | 99.9% / 97.2% |
 | VCP tracking, 100 kHz / 1 MHz | 99.0% / 93.6% | 99.0% / 93.4% | 99.1% / 94.2% |
 
+Since commit 85e2a89 a 5 pF MIM capacitor from VCP to VDD in cas_bias makes VCP follow 98.1% (tt), 98.6% (ss_cold) and 97.9% (ff_hot) of the 1 MHz ripple, against VG's 96.1%, 95.1% and 97.1%, with supply_step_pct at most 6.1% and supply_ripple_pct at most 1.07% (`signoff sim` of the supply_step bench at each corner, extracted as above). At 100 kHz VCP follows 98.6 to 98.8%.
+
 The supply_ac bench (loop closed on code 32, start-up attached) gives the output's change per volt of supply from 100 Hz to 10 MHz: at most 62.9 %/V (ss_cold), against 676 %/V at 1 MHz at tt with the first amplifier. The datasheet has the curve.
 
 ## Model
@@ -135,7 +137,7 @@ model/watrim.va is a static Verilog-A model (OpenVAF) of the chip written as the
 
 and each output is that current times its copy ratio, a supply term and an output-voltage term, with a tanh knee at the edge of compliance. The DAC's step follows the current held on VG and the resistors' coefficient, and a comparator output answers whether the code under trial, half a step low, lies below the loop's null. Mismatch enters through vos and three parameters: M2 against M1, one tap ratio against the other, and each output's copy.
 
-The model bench (benches/model.tcl, command bench `model`, at tt) fits it to block simulations of the netlists that signoff supplies: the core with cas_bias and bias_bank on a bench amplifier swept from -40 to 85 C (VEB1, dVBE, tap ratio, copy ratios), the core's R1 and R2 strings from the kit's units, the supply and output-voltage slopes, and the DAC's transfer bench (step, and the amplifier's own offset at the middle codes). It then compiles the model and compares it with the chip, extracted as in the sign-off run, at code 32 over six temperatures. The fit of the run of 257c67a:
+The model bench (benches/model.tcl, command bench `model`, at tt) fits it to block simulations of the netlists that signoff supplies: the core with cas_bias and bias_bank on a bench amplifier swept from -40 to 85 C (VEB1, dVBE, tap ratio, copy ratios), the core's R1 and R2 strings from the kit's units, the supply and output-voltage slopes, and the DAC's transfer bench (step, and the amplifier's own offset at the middle codes). The block simulations walk the temperature in 5 C steps from 25 C, one operating point per ngspice process, each from every node of the point before, because in signoff's compatibility mode ngspice solves every point of a dc sweep from scratch. It then compiles the model and compares it with the chip, extracted as in the sign-off run, at code 32 over six temperatures. The fit of the run of 257c67a:
 
 | parameter | value | parameter | value |
 |---|---|---|---|

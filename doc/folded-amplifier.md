@@ -133,6 +133,18 @@ The supply-step bench applies a 100 mV step in 10 ns and then 20 mV of ripple at
 | VCP tracking, 100 kHz | 98.81% | 98.77% | 98.90% |
 | VCP tracking, 1 MHz | 96.8% | 96.9% | 96.8% |
 
-Without its capacitor VCP followed 89 to 90% of the ripple at 1 MHz, because the loads on VCP that return to ground (the cascodes' gate-drain overlap to grounded outputs, the wire and the NMOS drain of the bias branch) stand against an impedance of about 145 kohm, mostly the triode device that sets the mirrors' drain voltage. A 3 pF lvt PMOS capacitor from VCP to VDD in the cascode bias brings it to 96.8 to 96.9%, level with VG at tt and ss, -40 C and 0.3% below it at ff, 85 C. At 100 kHz VCP stays about 1% below VG. There the error comes from the VCP branch's own current: it is a copy of VG's current (MCOPY), and the small lag of VG behind VDD gives it a ripple that the branch's 0.35 V of VSD-setting drop turns into VCP ripple. A capacitor cannot remove it, and a larger one costs at 100 kHz what it gains at 1 MHz. The outputs hardly see it: with or without the capacitor the 1 MHz output ripple changes by 2%, because a cascode's gate voltage reaches its drain current only through the main device's output resistance.
+Without a capacitor VCP followed 89 to 90% of the ripple at 1 MHz, because the loads on VCP that return to ground (the cascodes' gate-drain overlap to grounded outputs, the wire and the NMOS drain of the bias branch) stand against an impedance of about 145 kohm, mostly the triode device that sets the mirrors' drain voltage. The 3 pF lvt PMOS capacitor from VCP to VDD of this run brings it to 96.8 to 96.9%, level with VG at tt and ss, -40 C and 0.3% below it at ff, 85 C. At 100 kHz VCP stays about 1% below VG. There the error comes from the VCP branch's own current: it is a copy of VG's current (MCOPY), and the small lag of VG behind VDD gives it a ripple that the branch's 0.35 V of VSD-setting drop turns into VCP ripple. A capacitor cannot remove it, and a larger one costs at 100 kHz what it gains at 1 MHz. The outputs hardly see it: with or without the capacitor the 1 MHz output ripple changes by 2%, because a cascode's gate voltage reaches its drain current only through the main device's output resistance.
 
-The VCP capacitor is not in the chip yet. With it the model bench's block deck (core, cascode bias and bank on a bench amplifier, swept over temperature in 5 C steps) loses its operating point at the cold end, and finer steps or more node sets made it pass in some runs but not in others. cas_bias therefore stays as it was. In `make test` of commit 1ba530d (extracted) VCP follows 93.4 to 94.2% of the 1 MHz ripple against VG's 94.9 to 97.2%, more than the 89 to 90% above, which came from the amplifier of d99056e, and the item is listed in signoff/pending.
+With that capacitor the model bench's block deck lost its operating point over temperature (failure note "Model bench lost its operating point with a VCP capacitor"), so it was taken out again in 1ba530d. cas_bias now has a 5 pF MIM capacitor (50 x 50 um, 4.5 pF at the low cap corner) from VCP to VDD, which has no DC model, and the model bench walks the temperature from one operating point to the next. The supply-step bench at commit 85e2a89 (core, amplifier and DAC extracted, runs/c_step_C):
+
+| figure | tt | ss, -40 C | ff, 85 C |
+|---|---|---|---|
+| step_pct | 5.2% | 6.1% | 4.3% |
+| ripple at 100 kHz | 0.15% | 0.27% | 0.11% |
+| ripple at 1 MHz | 0.67% | 1.07% | 0.42% |
+| VG tracking, 100 kHz | 99.81% | 99.82% | 99.86% |
+| VG tracking, 1 MHz | 96.1% | 95.1% | 97.1% |
+| VCP tracking, 100 kHz | 98.65% | 98.57% | 98.79% |
+| VCP tracking, 1 MHz | 98.1% | 98.6% | 97.9% |
+
+VCP now follows the 1 MHz ripple 0.7 to 3.6% more closely than VG, and 1.1 to 1.3% less closely at 100 kHz. The stretch row supply_sensitivity falls to 38.8, 60.7 and 31.3 %/V (supply_ac bench, runs/c_ac_C). Supply current is unchanged (53.1 uA at tt, idle bench). The start-up at ss, -40 C with the 10 us ramp takes 8.9 us, 1.3 us more than without the capacitor in `make test` of 1ba530d, and 9.9 us in the worst of 30 mismatch samples (startup bench, runs/c_startup_ss_cold). Settling at ss, -40 C rises from 74.8 to 76.8 us against the 80 us bound (whole bench, runs/c_whole_ss_cold), and at tt it stays at 69.6 us with function_tt at 1.57% (runs/c_whole_tt). line_compliance at ss, -40 C stays at 0.52% (runs/c_line_ss_cold).
