@@ -44,59 +44,60 @@ cellname rename (UNNAMED) trim_dac
 tech unlock *
 
 set unit   {w 2 l 20 nf 1 guard 0 topc 1 botc 0}
-set diode  {w 2 l 5 nf 3 guard 0 topc 1 botc 0}
 set sw_top {w 1 l 0.5 nf 1 guard 0 topc 1 botc 0}
 set sw_bot {w 1 l 0.5 nf 1 guard 0 topc 0 botc 1}
-set mirror {w 2.5 l 8 nf 1 guard 1 topc 0 botc 1}
+set mirror {w 1 l 8 nf 1 guard 1 topc 0 botc 1}
 set copy   {w 0.7 l 8 nf 1 guard 1 topc 0 botc 1}
 set casc   {w 5 l 1 nf 1 guard 1 topc 0 botc 1}
+set follow {w 10 l 0.5 nf 4 guard 1 topc 1 botc 0}
+set sink   {w 4 l 1 nf 4 guard 1 topc 1 botc 0}
+set feed   {w 8 l 8 nf 1 guard 1 topc 1 botc 0}
 
 # The wiring offsets below follow the generated geometry of these sizes. Contact strips sit at
-# +-10.145 in a unit, -7.935, -2.645, 2.645 and 7.935 in a diode triple, +-0.395 in a switch,
-# +-4.145 in a mirror and +-0.645 in a cascode.
+# +-10.145 in a unit, +-0.395 in a switch, +-4.145 in a mirror and +-0.645 in a cascode.
+# In the buffer row they sit every 0.79 in MF, every 1.29 in the sink pair and at +-4.145 in MFP.
 
 # SLOT ORDER
 # The half column runs from the centre outward. Digits are unit groups, H is the half-step
-# unit and D is a diode triple. MU0 sits above the centre and MUH below it, so every other
-# group is mirrored about the centre.
-set half {5 5 4 D 3 5 4 5 2 5 4 5 D 3 5 4 5 1 5 4 5 3 D 5 4 5 2 5 4 5 3 D 4 5 5}
-set column [concat X X [lreverse $half] H D 0 $half X X]
+# unit and D is a bank device of the units' own geometry. MU0 sits above the centre and MUH
+# below it, so every other group and the bank are mirrored about the centre. The ND capacitor
+# C takes five slots beyond the dummies at each end.
+set half {5 D 5 4 D 3 D 5 4 D 5 D 2 D 5 4 D 5 D 3 5 D 4 D 5 D 1 5 D 4 D 5 3 D 5 D 4 5 D 2 D 5 D 4 5 D 3 D 4 5 D 5 D}
+set ends {C C C C C X X}
+set column [concat $ends [lreverse $half] H D 0 $half [lreverse $ends]]
 
 set pitch 3.0
 set track_x {-11.0 -11.8 -12.6 -13.4 -14.2 -15.0 -15.8}   ;# groups 0 to 5, then TH
+set nd_x -10.45   ;# ND track, between the drain strips and the first group track
 set half_y [expr {$pitch * [lsearch $column H]}]
 set top_y [expr {$pitch * ([llength $column] - 1)}]
-set last_y [expr {$top_y - 2 * $pitch}]   ;# highest unit that is not a dummy
+set last_y [expr {$top_y - 7 * $pitch}]   ;# highest unit that is not a dummy
 
 # UNIT COLUMN
-array set count {0 0 1 0 2 0 3 0 4 0 5 0 H 0 D 0 X 0}
+array set count {0 0 1 0 2 0 3 0 4 0 5 0 H 0 D 0 C 0 X 0}
 set slot 0
 foreach kind $column {
     set y [expr {$slot * $pitch}]
     set index $count($kind)
     incr count($kind)
 
-    if {$kind eq "D"} {
-        place MD$index sky130_fd_pr__nfet_01v8 $diode 0 $y
-        # drains and gates onto one bar
-        rect m1 -8.05 [expr {$y + 0.8}] -7.82 [expr {$y + 1.235}]
-        rect m1 2.53 [expr {$y + 0.8}] 2.76 [expr {$y + 1.235}]
-        rect m1 -8.05 [expr {$y + 1.005}] 7.74 [expr {$y + 1.235}]
-        via1 0 [expr {$y + 1.12}]
-        # sources under the device to the tap
-        rect li -2.73 [expr {$y - 1.55}] -2.56 [expr {$y - 1.1}]
-        rect li 7.85 [expr {$y - 1.55}] 8.02 [expr {$y - 1.1}]
-        rect li -2.73 [expr {$y - 1.55}] 10.85 [expr {$y - 1.37}]
-    } else {
-        set name [expr {$kind eq "H" ? "MUH" : "MU${kind}_$index"}]
-        place $name sky130_fd_pr__nfet_01v8 $unit 0 $y
-        rect li 10.06 [expr {$y - 0.6}] 10.85 [expr {$y + 0.4}]
-        if {$kind eq "X"} {
+    set name [switch $kind {D {format MD%d $index} C {format MCD%d $index} H {format MUH} default {format MU%s_%d $kind $index}}]
+    place $name sky130_fd_pr__nfet_01v8 $unit 0 $y
+    rect li 10.06 [expr {$y - 0.6}] 10.85 [expr {$y + 0.4}]
+    switch $kind {
+        X {
             # dummy with every terminal on VSS
             rect m1 -10.26 [expr {$y + 0.8}] -9.9 [expr {$y + 1.235}]
             rect m1 9.9 [expr {$y + 0.8}] 10.26 [expr {$y + 1.235}]
-        } else {
-            set x [lindex $track_x [expr {$kind eq "H" ? 6 : $kind}]]
+        }
+        C {
+            # gate up to the ND track, both diffusions to VSS
+            rect li -10.85 [expr {$y - 0.6}] -10.06 [expr {$y + 0.4}]
+            rect m1 -10.63 [expr {$y + 1.005}] -9.9 [expr {$y + 1.235}]
+            via1 $nd_x [expr {$y + 1.2}]
+        }
+        default {
+            set x [switch $kind {D {set nd_x} H {lindex $track_x 6} default {lindex $track_x $kind}}]
             rect m1 [expr {$x - 0.18}] [expr {$y - 0.45}] -10.03 [expr {$y - 0.05}]
             via1 $x [expr {$y - 0.25}]
             via1 0 [expr {$y + 1.12}]
@@ -118,8 +119,9 @@ mcon 10.825 -1.3 10.995 [expr {$top_y + 1.3}]
 rect m1 -10.925 [expr {$top_y + 1.64}] 11.055 [expr {$top_y + 1.93}]
 rect m1 10.765 [expr {$top_y + 1.2}] 11.055 [expr {$top_y + 1.93}]
 
-# NG spine down to the reference cascode
-rect m2 -0.2 -3.38 0.2 [expr {$last_y + 1.3}]
+# NG spine and ND track
+rect m2 -0.2 -2.6 0.2 [expr {$last_y + 1.3}]
+rect m2 [expr {$nd_x - 0.15}] -3.38 [expr {$nd_x + 0.15}] [expr {$top_y + 1.38}]
 
 # group tracks
 for {set k 0} {$k < 6} {incr k} {
@@ -170,8 +172,8 @@ rect m1 -29.5 [expr {$y + 0.66}] [expr {$xb + 0.23}] [expr {$y + 0.89}]
 # Cascodes sit in one row and mirrors in the row below. The A and B copies are mirrored about
 # the switch column, so OUTA and OUTB see the same wiring.
 set yc -5.5
-set ym -12.5
 set ya -13.4
+set ym [expr {$ya + 0.15}]   ;# ring bottom and gate line level with MRA and MRB
 set xm 0.645
 set xca [expr {$xa - 1.04}]
 set xcb [expr {$xb + 1.04}]
@@ -190,7 +192,10 @@ rect nwell [expr {$xca - 1.48}] [expr {$yc - 3.42}] [expr {$xcb + 1.48}] [expr {
 rect nwell [expr {$xra - 4.98}] [expr {$ya - 1.27}] [expr {$xrb + 4.98}] [expr {$ya + 1.27}]
 
 # cascode drains
+# MRC feeds ND, which runs on to the follower's gate. NG leaves the spine above it.
 via1 0 -3.2
+rect m2 [expr {$nd_x - 0.15}] -3.38 7.2 -3.02
+rect m2 -0.2 -2.6 12.5 -2.2
 via1 [expr {$xa - 0.395}] -3.2
 via1 [expr {$xb + 0.395}] -3.2
 set out_top [expr {[row_y 6] + 0.18}]
@@ -209,7 +214,7 @@ foreach {xd yd xs} [list [expr {$xm - 4.145}] [expr {$ym + 0.2}] [expr {$xm + 0.
 }
 
 # mirror sources to their rings
-foreach {xs yt} [list [expr {$xm + 4.145}] [expr {$ym + 1.905}] \
+foreach {xs yt} [list [expr {$xm + 4.145}] [expr {$ym + 1.155}] \
                      [expr {$xra - 4.145}] [expr {$ya + 1.005}] \
                      [expr {$xrb + 4.145}] [expr {$ya + 1.005}]] {
     rect m1 [expr {$xs - 0.115}] [expr {$yt - 0.6}] [expr {$xs + 0.115}] [expr {$yt + 0.145}]
@@ -218,24 +223,87 @@ foreach {xs yt} [list [expr {$xm + 4.145}] [expr {$ym + 1.905}] \
 
 # gate lines
 rect m1 [expr {$xca - 0.48}] [expr {$yc - 2.755}] [expr {$xm + 0.48}] [expr {$yc - 2.525}]
-rect m1 [expr {$xra - 3.98}] [expr {$ym - 1.505}] [expr {$xm + 3.98}] [expr {$ym - 1.275}]
+rect m1 [expr {$xra - 3.98}] [expr {$ya - 0.605}] [expr {$xm + 3.98}] [expr {$ya - 0.375}]
 
 # VDD along the lower edge of every ring
 foreach x [list $xm $xca $xcb] {
     mcon [expr {$x - 0.7}] [expr {$yc - 3.24}] [expr {$x + 0.7}] [expr {$yc - 3.07}]
 }
 foreach {x y} [list $xm $ym $xra $ya $xrb $ya] {
-    set yb [expr {$y - ($y == $ym ? 1.99 : 1.09)}]
+    set yb [expr {$y - ($y == $ym ? 1.24 : 1.09)}]
     mcon [expr {$x - 4.2}] $yb [expr {$x + 4.2}] [expr {$yb + 0.17}]
 }
 rect m1 -29.1 [expr {$yc - 3.30}] [expr {$xm + 1.4}] [expr {$yc - 3.01}]
-rect m1 -29.1 [expr {$ym - 2.05}] [expr {$xm + 4.9}] [expr {$ym - 1.76}]
-rect m1 -29.1 [expr {$ym - 2.05}] -28.8 [expr {$yc - 3.01}]
+rect m1 -29.1 [expr {$ya - 1.15}] [expr {$xm + 4.9}] [expr {$ya - 0.86}]
+rect m1 -29.1 [expr {$ya - 1.15}] -28.8 [expr {$yc - 3.01}]
+
+# GATE LINE BUFFER
+# MFP, the sink pair and MF stand in one row below the copies. The sink pair is one cell of
+# four fingers with strips FB VSS NG VSS NG, so MFB is its first finger and MFS the other three.
+set yr -21.5
+set xp -6.0
+set xs 3.0
+set xf 9.5
+
+place MFP sky130_fd_pr__pfet_01v8 $feed $xp $yr
+place MFBS sky130_fd_pr__nfet_01v8 $sink $xs $yr
+place MF sky130_fd_pr__nfet_01v8_lvt $follow $xf $yr
+
+# VG down to the MFP gate
+via1 $xp -13.89
+rect m2 [expr {$xp - 0.2}] [expr {$yr + 4.14}] [expr {$xp + 0.2}] -13.89
+via1 $xp [expr {$yr + 4.14}]
+
+# MFP ring and source to VDD
+mcon -9.5 [expr {$yr + 4.57}] -8.5 [expr {$yr + 4.74}]
+rect m1 -9.56 [expr {$yr + 4.51}] -8.44 [expr {$ya - 0.86}]
+rect li [expr {$xp - 4.8}] [expr {$yr - 0.2}] [expr {$xp - 4.06}] [expr {$yr + 0.2}]
+
+# FB: MFP drain, MFB drain and the sink gates
+rect m1 [expr {$xp + 4.03}] [expr {$yr - 0.2}] [expr {$xs - 2.465}] [expr {$yr + 0.2}]
+rect m1 [expr {$xs - 2.695}] [expr {$yr + 1.8}] [expr {$xs - 2.465}] [expr {$yr + 2.235}]
+rect m1 [expr {$xs - 2.695}] [expr {$yr + 2.005}] [expr {$xs + 2.415}] [expr {$yr + 2.235}]
+
+# sink sources to their ring, and the ring to MF's ring in li
+foreach dx {-1.29 1.29} {
+    set x [expr {$xs + $dx}]
+    mcon [expr {$x - 0.085}] [expr {$yr - 2.715}] [expr {$x + 0.085}] [expr {$yr - 2.545}]
+    rect m1 [expr {$x - 0.115}] [expr {$yr - 2.7}] [expr {$x + 0.115}] [expr {$yr - 2.1}]
+}
+rect li [expr {$xs + 3.1}] [expr {$yr - 1.7}] [expr {$xf - 2.1}] [expr {$yr - 1.3}]
+
+# NG: sink drains and follower sources, up to the spine
+foreach x [list $xs [expr {$xs + 2.58}] [expr {$xf - 1.58}] $xf [expr {$xf + 1.58}]] {
+    via1 $x [expr {$yr - 1.5}]
+}
+rect m2 [expr {$xs - 0.2}] [expr {$yr - 1.7}] 12.5 [expr {$yr - 1.3}]
+rect m2 12.1 [expr {$yr - 1.7}] 12.5 -2.2
+
+# ND to the follower gates
+rect m1 [expr {$xf - 1.415}] [expr {$yr + 5.005}] [expr {$xf + 1.415}] [expr {$yr + 5.235}]
+via1 [expr {$xf - 0.9}] [expr {$yr + 5.2}]
+rect m2 6.8 [expr {$yr + 5.0}] [expr {$xf - 0.7}] [expr {$yr + 5.4}]
+rect m2 6.8 [expr {$yr + 5.0}] 7.2 -3.02
+
+# VDD to the follower drains
+foreach dx {-0.79 0.79} {
+    via1 [expr {$xf + $dx}] [expr {$yr + 2.5}]
+}
+rect m2 5.7 [expr {$yr + 2.3}] [expr {$xf + 0.99}] [expr {$yr + 2.7}]
+rect m2 5.7 [expr {$yr + 2.3}] 6.1 [expr {$ya - 1.0}]
+via1 5.9 [expr {$ya - 1.0}]
+rect m1 [expr {$xm + 4.9}] [expr {$ya - 1.15}] 6.1 [expr {$ya - 0.86}]
+
+# VSS from the column rail to MF's ring
+rect m1 10.765 -1.36 13.3 -1.0
+rect m1 13.0 [expr {$yr - 0.3}] 13.3 -1.0
+mcon [expr {$xf + 2.065}] [expr {$yr - 0.2}] [expr {$xf + 2.235}] [expr {$yr + 0.2}]
+rect m1 [expr {$xf + 2.0}] [expr {$yr - 0.3}] 13.3 [expr {$yr + 0.3}]
 
 # LABELS
-pin VDD m1 -29.1 [expr {$ym - 2.05}] -28.8 [expr {$ym - 1.76}]
+pin VDD m1 -29.1 [expr {$ya - 1.15}] -28.8 [expr {$ya - 0.86}]
 pin VSS m1 10.765 -1.36 11.055 -1.0
-pin VG m1 [expr {$xra - 3.98}] [expr {$ym - 1.505}] [expr {$xra - 3.6}] [expr {$ym - 1.275}]
+pin VG m1 [expr {$xra - 3.98}] [expr {$ya - 0.605}] [expr {$xra - 3.6}] [expr {$ya - 0.375}]
 pin VCP m1 [expr {$xca - 0.48}] [expr {$yc - 2.755}] [expr {$xca - 0.2}] [expr {$yc - 2.525}]
 for {set k 0} {$k < 6} {incr k} {
     set y [row_y $k]
@@ -250,6 +318,8 @@ pin OUTB m2 [expr {$xb + 0.195}] [expr {$out_top - 0.4}] [expr {$xb + 0.595}] $o
 pin CMPMODE m1 -29.5 [expr {[row_y 6] + 0.66}] -29.2 [expr {[row_y 6] + 0.89}]
 
 pin NG m2 -0.2 $last_y 0.2 [expr {$last_y + 0.4}] 0
+pin ND m2 [expr {$nd_x - 0.15}] $last_y [expr {$nd_x + 0.15}] [expr {$last_y + 0.4}] 0
+pin FB m1 [expr {$xp + 4.03}] [expr {$yr - 0.2}] [expr {$xp + 4.4}] [expr {$yr + 0.2}] 0
 for {set k 0} {$k < 6} {incr k} {
     set x [lindex $track_x $k]
     pin T$k m2 [expr {$x - 0.2}] [expr {$last_y - 0.2}] [expr {$x + 0.2}] [expr {$last_y + 0.2}] 0

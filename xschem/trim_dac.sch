@@ -24,7 +24,7 @@ C {iopin.sym} 40 580 0 0 {name=p17 lab=OUTA}
 C {iopin.sym} 40 610 0 0 {name=p18 lab=OUTB}
 C {ipin.sym} 40 640 0 0 {name=p19 lab=CMPMODE}
 T {A set bit sinks its units from OUTA. With OUTA on LOADA it raises the trip point of INP - INM.} 300 -120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=MR W=2.5 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=MR W=1 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -32,14 +32,14 @@ C {lab_pin.sym} 320 70 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 280 100 0 0 {name=l2 lab=VG}
 C {lab_pin.sym} 320 130 0 1 {name=l3 lab=RC}
 C {lab_pin.sym} 320 100 0 1 {name=l4 lab=VDD}
-T {copy of the core current, L of the core mirrors} 340 140 0 0 0.2 0.2 {}
+T {narrow copy of the core current, so the unit stays near 7 nA} 340 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 100 0 0 {name=MRC W=5 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 880 70 0 1 {name=l5 lab=RC}
 C {lab_pin.sym} 840 100 0 0 {name=l6 lab=VCP}
-C {lab_pin.sym} 880 130 0 1 {name=l7 lab=NG}
+C {lab_pin.sym} 880 130 0 1 {name=l7 lab=ND}
 C {lab_pin.sym} 880 100 0 1 {name=l8 lab=VDD}
 T {cascode, same density as the core's} 900 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1420 100 0 0 {name=MRA W=0.7 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -78,15 +78,15 @@ C {lab_pin.sym} 840 360 0 0 {name=l22 lab=VCP}
 C {lab_pin.sym} 880 390 0 1 {name=l23 lab=OUTB}
 C {lab_pin.sym} 880 360 0 1 {name=l24 lab=VDD}
 T {cascode on VCP} 900 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1420 360 0 0 {name=MD[26:0] W=2 L=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1420 360 0 0 {name=MD[44:0] W=2 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1440 330 0 1 {name=l25 lab=NG}
+C {lab_pin.sym} 1440 330 0 1 {name=l25 lab=ND}
 C {lab_pin.sym} 1400 360 0 0 {name=l26 lab=NG}
 C {lab_pin.sym} 1440 390 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 1440 360 0 1 {name=l28 lab=VSS}
-T {27 diodes at L=5: unit near 7 nA, step 0.8 mV} 1460 400 0 0 0.2 0.2 {}
+T {45 of the units' own geometry, so the ratio holds over temperature} 1460 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1980 360 0 0 {name=MU0 W=2 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -270,3 +270,50 @@ C {lab_pin.sym} 840 2000 0 0 {name=l205 lab=CMPMODE}
 C {lab_pin.sym} 880 2030 0 1 {name=l206 lab=TH}
 C {lab_pin.sym} 880 2000 0 1 {name=l207 lab=VSS}
 T {switch, L=0.5 for low leakage} 900 2040 0 0 0.2 0.2 {}
+T {GATE LINE BUFFER} 300 2200 0 0 0.3 0.3 {}
+T {MF drives the gates of the bank and the units from the bank's drain node ND. MCD is ten devices of the units' geometry at the ends of the unit column.} 300 2230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 2320 0 0 {name=MF W=40 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 320 2290 0 1 {name=l300 lab=VDD}
+C {lab_pin.sym} 280 2320 0 0 {name=l301 lab=ND}
+C {lab_pin.sym} 320 2350 0 1 {name=l302 lab=NG}
+C {lab_pin.sym} 320 2320 0 1 {name=l303 lab=VSS}
+T {lvt follower at 5 uA: NG is charged and held by this current, not by the bank's nA} 340 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 860 2320 0 0 {name=MFP W=8 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 880 2290 0 1 {name=l304 lab=VDD}
+C {lab_pin.sym} 840 2320 0 0 {name=l305 lab=VG}
+C {lab_pin.sym} 880 2350 0 1 {name=l306 lab=FB}
+C {lab_pin.sym} 880 2320 0 1 {name=l307 lab=VDD}
+T {copy of the core current, 1.7 uA for the follower's sink} 900 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1420 2320 0 0 {name=MFB W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1440 2290 0 1 {name=l308 lab=FB}
+C {lab_pin.sym} 1400 2320 0 0 {name=l309 lab=FB}
+C {lab_pin.sym} 1440 2350 0 1 {name=l310 lab=VSS}
+C {lab_pin.sym} 1440 2320 0 1 {name=l311 lab=VSS}
+T {diode of the follower's sink} 1460 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1980 2320 0 0 {name=MFS W=12 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2000 2290 0 1 {name=l312 lab=NG}
+C {lab_pin.sym} 1960 2320 0 0 {name=l313 lab=FB}
+C {lab_pin.sym} 2000 2350 0 1 {name=l314 lab=VSS}
+C {lab_pin.sym} 2000 2320 0 1 {name=l315 lab=VSS}
+T {three times MFB, 5 uA} 2020 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2580 0 0 {name=MCD[9:0] W=2 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 320 2550 0 1 {name=l316 lab=VSS}
+C {lab_pin.sym} 280 2580 0 0 {name=l317 lab=ND}
+C {lab_pin.sym} 320 2610 0 1 {name=l318 lab=VSS}
+C {lab_pin.sym} 320 2580 0 1 {name=l319 lab=VSS}
+T {4 pF on ND: must exceed the bank's drain charge per volt on NG (about 2.5 pF), or the loop rings} 340 2620 0 0 0.2 0.2 {}
