@@ -32,7 +32,7 @@ xdac vdd 0 vg vcp d0 d1 d2 d3 d4 d5 d0_b d1_b d2_b d3_b d4_b d5_b outa outb cmpm
 
 .control
 set num_threads=1
-save v(xdac.ng)
+save v(vdd) v(xdac.ng) v(xdac.nd) v(xdac.rc) v(xdac.fb)
 tran 10n 60u 0 20n
 
 * FIGURES
@@ -45,6 +45,18 @@ meas tran ng_max max v(xdac.ng) from=20u to=60u
 meas tran ng_min min v(xdac.ng) from=20u to=60u
 let ng_swing_mv = 1000*(ng_max - ng_min)
 print ng_final_v ng_settle_us ng_swing_mv
+
+* HEADROOM
+* Drops across the reference copy, its cascode, the follower and its bias copy once settled.
+let mr_vsd = v(vdd) - v(xdac.rc)
+let mrc_vsd = v(xdac.rc) - v(xdac.nd)
+let mf_vds = v(vdd) - v(xdac.ng)
+let mfp_vsd = v(vdd) - v(xdac.fb)
+meas tran mr_vsd_v find mr_vsd at=59.9u
+meas tran mrc_vsd_v find mrc_vsd at=59.9u
+meas tran mf_vds_v find mf_vds at=59.9u
+meas tran mfp_vsd_v find mfp_vsd at=59.9u
+meas tran nd_v find v(xdac.nd) at=59.9u
 quit
 .endc
 .end
