@@ -205,8 +205,8 @@ says otherwise.
    * - 25
      - ptat_bias's branches see unequal drain voltages, so at tt its current rises only 14% from -40 to 85 C and moves 6.3% from 1.62 to 1.98 V
      - high
-     - Designed but held out of the chip. In the cascoded cell (commit 71fec43) the pair that sets the law is on the NMOS side (nfet W=40 L=2 and eight of it over R, bodies on VSS, so I = VT ln 8 / R), with NMOS cascodes and a 1:1 lvt PMOS mirror whose diode still sets VPT, 14 of the core's 2.85 um resistor units and a start of its own. Alone it moves 0.09 to 0.14% from 1.62 to 1.98 V and rises by 1.40 to 1.41 from -40 to 85 C at the three corners (its block bench, schematic, signoff sim while designing). Its steeper tail exposed the DAC's mirror (C2), and the DAC's repair broke the search at ss, -40 C, so both wait for a buffered DAC gate node.
-     - signoff/pending (ptat_bias_law); ptat_line_pct and ptat_temp_ratio come back with the cell
+     - In the cascoded cell (commit 71fec43, back in the chip with the buffered DAC at 975a064) the pair that sets the law is on the NMOS side (nfet W=40 L=2 and eight of it over R, bodies on VSS, so I = VT ln 8 / R), with NMOS cascodes and a 1:1 lvt PMOS mirror whose diode still sets VPT, 14 of the core's 2.85 um resistor units and a start of its own. Alone it moves 0.08 to 0.14% from 1.62 to 1.98 V and rises by 1.40 to 1.41 from -40 to 85 C at the three corners (its block bench, `signoff sim` of 975a064). Its steeper tail exposed the DAC's mirror (C2).
+     - project rows ptat_line_pct and ptat_temp_ratio
    * - 26
      - RANGE with quarter units: sigma of one unit against a quarter of four is 0.43%, so a 1% ratio row misses somewhere in 120 draws
      - medium
@@ -220,5 +220,5 @@ says otherwise.
    * - C2
      - With the truly PTAT tail the trim's weight fell by a sixth from -40 to 85 C, and tempco over mismatch at tt reached 157 ppm/C: the DAC's units (L=20) were mirrored from diodes at L=5, and in weak inversion that ratio moves with temperature; the old bias's shallow law had hidden it
      - high
-     - Diodes of the units' own geometry (45 of W=2 L=20, MR at W=1, commit 5b479aa) gave -0.009 mV a code on the drift bench (was -0.109) and 55.4 to 88.6 ppm/C at tt over 30 samples (both on the schematic, signoff sim while designing), but the diode node then recovered so slowly from a code change that 17 of 30 samples at ss, -40 C calibrated to the wrong code (up to 8.85 mV). Held out with the PTAT bias; the next step is a buffer on the DAC's gate node. Details in doc/failures.
-     - signoff/pending (ptat_bias_law); ``make drift``
+     - A bank of the units' own geometry (45 of W=2 L=20, MR at W=1, commit 5b479aa) gave -0.009 mV a code on the drift bench (was -0.109), but its gate node charged so slowly after VG came up that 17 of 30 samples at ss, -40 C calibrated to the wrong code (up to 8.85 mV). An lvt follower now drives the gate line from the bank's drain node, with 4 pF on that node (commit 975a064): NG settles within 10.7 us of VG at ss, -40 C (the old DAC 10.0 us), every sample over 30 at each corner calibrates to 0.45 mV or less, and the tempco over mismatch at tt is 50.6 to 108.4 ppm/C (extracted, `signoff sim`). Details in doc/failures.
+     - project rows tempco_mismatch, offset_residual; trim_dac rows dac_gate_settle and dac_gate_swing; ``make drift``

@@ -35,8 +35,59 @@ The limits are a span of at least 20 mV and a step of at most 1.0 mV.
 
 In the layout the diodes take slots in the unit column, interleaved with the unit groups and mirrored about the centre, with the same orientation as the units and the dummies at both ends.
 
-## Held back: the search at ss, -40 C
+## The search at ss, -40 C, and the buffered gate line
 
-In the sign-off run of commit c5935e9 (core, amplifier and DAC extracted, clean clone) the equal-geometry DAC broke the calibration at ss_cold: 12 of 30 samples ended on code 17 and 5 on code 36, leaving up to 8.85 mV. A waveform of sample 1 shows the first search's second trial (code 16 against a null near 28) deciding the wrong way. After eq releases, the first-stage output first runs the wrong way and turns back only after about three clocks, too late for the decision. The same two samples with the old DAC and everything else unchanged calibrate to 0.18 and 0.26 mV (`signoff sim signoff/watrim.toml cal --corner ss_cold --samples 2`), and with the old PTAT bias but the new DAC sample 1 still ends on code 36. The change therefore sits in the DAC. The diode node NG now carries 45 gates of 40 um2 besides the 63 units, fed by a third of the old current, so it recovers from a code change several times more slowly. At ss, -40 C the unit current is near 3 nA.
+In the sign-off run of commit c5935e9 (core, amplifier and DAC extracted, clean clone) the equal-geometry DAC broke the calibration at ss_cold: 12 of 30 samples ended on code 17 and 5 on code 36, leaving up to 8.85 mV. The same two samples with the old DAC calibrated to 0.18 and 0.26 mV, and with the old PTAT bias but the new DAC sample 1 still ended on code 36, so the DAC and the cascoded ptat_bias of commit 71fec43 were held out of the chip together (commit f714ddc).
 
-Both the equal-geometry DAC and the truly PTAT bias are therefore left out of the chip, which keeps the old DAC and the old ptat_bias. The next step is to drive NG from a buffer, so that its recovery no longer depends on the diodes' own current, and then to bring both changes back together.
+We checked the suspected slow recovery of NG on 7c31849 with f714ddc's files restored, which is the equal-geometry DAC without a buffer. `signoff sim signoff/watrim.toml cal --corner ss_cold --samples 6` (extracted) ended 4 of 6 samples on code 17 and one on 36, with up to 9.74 mV left. Sample 1's deck, rerun with NG saved, shows that NG had not come up when the search began. It stayed at ground until VG came up at 17 us and then rose by about 35 mV/us, because the bank does not conduct until NG is near its level and the whole reference current charges the gates of 108 devices. NG was at 0.45 V when the first search tried code 16 at 31 us and reached its 0.561 V only after 40 us. With the old DAC (7c31849, sample 1 of the same command) NG was 16 mV short at the start of the search and within 2 mV two clocks later. Between the two searches the unbuffered NG also dipped by 10 mV and took about 5 us to recover, where the old DAC moved by about 1 mV. The node was the right suspect, but most of the damage was done by its first charge rather than by recovery between trials.
+
+### Fix
+
+The bank's drains are now a node of their own (ND), fed by MRC, and an lvt source follower (MF, W=40 L=0.5) drives NG from ND. The follower carries 5 uA from a 1.7 uA copy of VG (MFP) through a 1:3 NMOS mirror (MFB, MFS), so NG is charged and held by that current, and the loop still sets the bank's current equal to MR's. Ten devices of the units' geometry at the ends of the unit column give ND 4 pF (MCD). Less than the bank's own drain charge on ND made the loop ring (failure note "Trim DAC gate buffer rang on the bank's drain charge"). The ratio is still set by the count of equal devices. The bank now runs at a VDS of 0.87 to 1.15 V against the units' 0.21 to 0.28 V, which its L=20 tolerates (drift and tempco below).
+
+The DAC's start bench (benches/dac_start.sp, rows dac_gate_settle and dac_gate_swing in signoff/trim_dac.toml) steps VG and VCP to the calibrated chip's levels at each corner and then runs a search-like code sequence with a CMPMODE change. It reports the time from the end of the VG step until NG stays within 1 mV of its final value, and NG's peak-to-peak movement from 20 us on. The first two rows are the same bench run on the schematics of 7c31849 and 5b479aa, the buffered DAC is commit 975a064 (`signoff sim signoff/trim_dac.toml dac_start`, with `--schematic` where stated).
+
+| DAC | netlist | settle tt (us) | settle ss_cold (us) | settle ff_hot (us) | swing (mV) |
+|---|---|---|---|---|---|
+| 27 diodes at L=5 (old) | schematic | 8.4 | 10.0 | 7.9 | 0.86 to 1.19 |
+| 45 diodes at L=20, no buffer | schematic | 22.3 | 27.7 | 20.0 | 4.9 to 61.5 |
+| 45 at L=20 with follower | schematic | 7.2 | 10.0 | 6.1 | 0.58 to 0.83 |
+| 45 at L=20 with follower | extracted | 7.7 | 10.7 | 6.4 | 0.57 to 0.81 |
+
+The rows allow 12 us, about the time from VG to the first trial that depends on the unit weight at ss, -40 C, and 1.5 mV.
+
+### Headroom
+
+The start bench also prints the drops once NG has settled (extracted, commit 4288e22, same circuit as 975a064). ND sits at 1.15 V at ss_cold and 0.87 V at ff_hot, so MRC keeps 0.23 V at ss, -40 C and 1.62 V, against about 80 mV that it needs in weak inversion, and 0.36 V at ff, 85 C and 1.62 V (`--at vdd=1.62`). MR keeps 0.24 to 0.39 V, as before, because MRC's source is set by VCP. MFP keeps at least 0.96 V and MF at least 1.06 V.
+
+### Results
+
+Runs at commit 975a064 with the core, the amplifier and the DAC from their extractions and the other blocks from their schematics (`signoff sim signoff/watrim.toml BENCH --corner C`, 30 samples where the row has them). The drift bench is `make drift` run as `signoff sim signoff/drift/drift.toml drift --corner tt --samples 30` and benches/drift_table.tcl, with the amplifier, the DAC and ptat_bias from their schematics.
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| offset_residual, 30 samples | 1.5 mV | 0.429 | 0.446 | 0.453 |
+| codes found | | 24 to 38 | 24 to 38 | 24 to 37 |
+| dac_span | 20 mV | 24.5 | 24.2 | 25.0 |
+| dac_step | 1.0 mV | 0.79 | 0.80 | 0.80 |
+| ptat_line_pct | 1% | 0.088 | 0.140 | 0.079 |
+| ptat_temp_ratio | 1.35 | 1.407 | 1.409 | 1.404 |
+| tempco_mismatch, 30 samples | 120 ppm/C | 108.4 | | |
+| tempco, nominal | 120 ppm/C | 59.1 | | |
+| function_tt, function_corners | 2%, 25% | 1.61 | 13.66 | 15.62 |
+| settling | 80 us | 68.6 | 70.6 | 66.5 |
+| settling_ff_lv (1.62 V, 200 us ramp) | 80 us | | | 70.3 |
+| vg_droop | 1 mV | 0.18 | 0.21 | 0.14 |
+| startup_time, 10 us ramp | 20 us | | 6.8 | |
+| startup_mismatch, 30 samples | 20 us | | 7.6 | |
+| supply_step_pct | 10% | 6.0 | | |
+| supply_ripple_pct | 2% | 0.42 | | |
+| offset_forced_residual, +-10.5 mV | 1.5 mV | 0.55 | 0.47 | 0.55 |
+| code_error_steps | 1 | 1 | 0 | 0 |
+| supply_current | 100 uA | 60.7 | | |
+| pd_current | 0.5 uA | 0.002 | 0.0003 | 0.22 |
+| phase_margin | 50 deg | 81.8 | 74.2 | 88.4 |
+
+The drift bench gives -0.31 to +0.30 mV (sd 0.133 mV) and +0.014 mV per held code, against the 0.5 mV of offset_drift (5b479aa's schematic DAC with the same bias: -0.42 to +0.13 mV, -0.009 mV per code). The tempco over mismatch is 50.6 to 108.4 ppm/C, worst at sample 21, against 55.4 to 88.6 ppm/C for 5b479aa on the schematic. The follower carries 4.4, 5.4 and 6.0 uA and MFP 1.3, 1.7 and 2.0 uA at ss_cold, tt and ff_hot (start bench on the schematic, device currents read at 59.9 us), so the chip draws 60.7 uA at tt against 53.1 uA before.
+
+No sample ends more than one code from its null. Two samples at tt, two at ss_cold and three at ff_hot leave more than half the mean step (0.39 to 0.40 mV), which means the second search ended one code from the closed loop's best. That is the controller's known behaviour (README, calibration yield), and the old DAC showed it too, with 0.534 mV at ss_cold in the sign-off run of 1ba530d.

@@ -6,4 +6,4 @@ Cause: the amplifier's offset less the held trim now drifts further with tempera
 
 Fix: none in ptat_bias, whose rows ask for the PTAT law that causes it. The trim's weighting has to follow the tail in the amplifier (the degenerated loads planned there, or the DAC's unit current), and the repaired ptat_bias should land together with that change. Until then the tempco_mismatch row fails at tt.
 
-The DAC's weighting was then found to come from its mirror between L=5 diodes and L=20 units (failure note "Trim DAC mirror between different channel lengths"). With diodes of the units' own geometry the tempco over mismatch at tt fell to 55.4 to 88.6 ppm/C on the schematic, but that DAC broke the search at ss, -40 C. The cascoded ptat_bias (commit 71fec43) is therefore not in the chip yet, and its rows stay open in signoff/pending.
+The DAC's weighting was then found to come from its mirror between L=5 diodes and L=20 units (failure note "Trim DAC mirror between different channel lengths"). With diodes of the units' own geometry the tempco over mismatch at tt fell to 55.4 to 88.6 ppm/C on the schematic, but that DAC broke the search at ss, -40 C, so both were held out. They came back together once the DAC's gate line had its follower (commit 975a064). The tempco bench over 30 mismatch samples at tt, with the core, the amplifier and the DAC extracted, then gives 50.6 to 108.4 ppm/C, worst at sample 21, and 59.1 ppm/C for the nominal part (`signoff sim signoff/watrim.toml tempco --corner tt --samples 30`).
