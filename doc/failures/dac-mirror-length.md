@@ -62,7 +62,7 @@ The start bench also prints the drops once NG has settled (extracted, commit 428
 
 ### Results
 
-Runs at commit 975a064 with the core, the amplifier and the DAC from their extractions and the other blocks from their schematics (`signoff sim signoff/watrim.toml BENCH --corner C`, 30 samples where the row has them). The drift bench is `make drift` run as `signoff sim signoff/drift/drift.toml drift --corner tt --samples 30` and benches/drift_table.tcl, with the amplifier, the DAC and ptat_bias from their schematics.
+Runs on commits 975a064 to 6cfe900, which share the circuit and the chip's benches, with the core, the amplifier and the DAC from their extractions and the other blocks from their schematics (`signoff sim signoff/watrim.toml BENCH --corner C`, 30 samples where the row has them). The drift bench is `make drift` run as `signoff sim signoff/drift/drift.toml drift --corner tt --samples 30` and benches/drift_table.tcl, with the amplifier, the DAC and ptat_bias from their schematics.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -72,8 +72,8 @@ Runs at commit 975a064 with the core, the amplifier and the DAC from their extra
 | dac_step | 1.0 mV | 0.79 | 0.80 | 0.80 |
 | ptat_line_pct | 1% | 0.088 | 0.140 | 0.079 |
 | ptat_temp_ratio | 1.35 | 1.407 | 1.409 | 1.404 |
-| tempco_mismatch, 30 samples | 120 ppm/C | 108.4 | | |
-| tempco, nominal | 120 ppm/C | 59.1 | | |
+| tempco_mismatch, 30 samples | 120 ppm/C | 108.4 | 104.5 | |
+| tempco, nominal | 120 ppm/C | 59.1 | 55.5 | 63.6 |
 | function_tt, function_corners | 2%, 25% | 1.61 | 13.66 | 15.62 |
 | settling | 80 us | 68.6 | 70.6 | 66.5 |
 | settling_ff_lv (1.62 V, 200 us ramp) | 80 us | | | 70.3 |
@@ -87,7 +87,9 @@ Runs at commit 975a064 with the core, the amplifier and the DAC from their extra
 | supply_current | 100 uA | 60.7 | | |
 | pd_current | 0.5 uA | 0.002 | 0.0003 | 0.22 |
 | phase_margin | 50 deg | 81.8 | 74.2 | 88.4 |
+| phase_margin_schematic | 50 deg | 81.4 | 73.0 | 88.6 |
+| model_iout_tt, model_agreement | 9.8 to 10.2 uA, 0.5% | 9.90, 0.13 | | |
 
-The drift bench gives -0.31 to +0.30 mV (sd 0.133 mV) and +0.014 mV per held code, against the 0.5 mV of offset_drift (5b479aa's schematic DAC with the same bias: -0.42 to +0.13 mV, -0.009 mV per code). The tempco over mismatch is 50.6 to 108.4 ppm/C, worst at sample 21, against 55.4 to 88.6 ppm/C for 5b479aa on the schematic. The follower carries 4.4, 5.4 and 6.0 uA and MFP 1.3, 1.7 and 2.0 uA at ss_cold, tt and ff_hot (start bench on the schematic, device currents read at 59.9 us), so the chip draws 60.7 uA at tt against 53.1 uA before.
+The drift bench gives -0.31 to +0.30 mV (sd 0.133 mV) and +0.014 mV per held code, against the 0.5 mV of offset_drift (5b479aa's schematic DAC with the same bias: -0.42 to +0.13 mV, -0.009 mV per code). The tempco over mismatch is 50.6 to 108.4 ppm/C at tt, worst at sample 21, against 55.4 to 88.6 ppm/C for 5b479aa on the schematic, and 52.6 to 104.5 ppm/C at ss_cold, where the folded amplifier with the old bias and DAC left one sample of 29 at 120.8 ppm/C (signoff/pending). The nominal tempco is 17 to 22 ppm/C lower than the folded amplifier's figures with the old bias and DAC (doc/folded-amplifier.md). The follower carries 4.4, 5.4 and 6.0 uA and MFP 1.3, 1.7 and 2.0 uA at ss_cold, tt and ff_hot (start bench on the schematic, device currents read at 59.9 us), so the chip draws 60.7 uA at tt against 53.1 uA before.
 
 No sample ends more than one code from its null. Two samples at tt, two at ss_cold and three at ff_hot leave more than half the mean step (0.39 to 0.40 mV), which means the second search ended one code from the closed loop's best. That is the controller's known behaviour (README, calibration yield), and the old DAC showed it too, with 0.534 mV at ss_cold in the sign-off run of 1ba530d.
