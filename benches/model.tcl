@@ -54,7 +54,7 @@ foreach output {src1 src2 src3 src4} {
 foreach output {snk1 snk2} {
     lappend circuit "v$output $output 0 {vdd/2+0.1}"
 }
-# R1 and R2 as the core draws them, from 2 um units of L = 47.1 with the body at VSS, each
+# R1 and R2 as the core draws them, from 2.85 um units of L = 47.1 with the body at VSS, each
 # across its own voltage in the core.
 lappend circuit \
     "vr1 r1top 0 0.72" \

@@ -28,12 +28,12 @@ Two commands cover normal use. `make sim` builds the netlists and runs the whole
 | block | file | what it is |
 |---|---|---|
 | bg_core | xschem/bg_core.sch | M1, M2 (pfet W=50 L=8) with lvt cascodes, Q1 and eight Q2 units, R1 of 2 and R2 of 26 units of 5.51 kohm, tap ratio 17/26 |
-| ptat_bias | xschem/ptat_bias.sch | weak-inversion beta multiplier on res_high_po, n VT ln 8 / R, gives VPT |
+| ptat_bias | xschem/ptat_bias.sch | cascoded beta multiplier, NMOS pair in weak inversion with bodies on VSS (1:8), I = VT ln 8 / R on 14 units of the core's resistor, own start, gives VPT |
 | err_amp | xschem/err_amp.sch | folded: lvt PMOS pair into degenerated NMOS sinks, lvt cascodes into a degenerated PMOS mirror, PMOS second stage from VDD, 5.6 pF Miller capacitor on the mirror output with a series switch, EQ switch (doc/folded-amplifier.md) |
-| trim_dac | xschem/trim_dac.sch | six binary NMOS sinks of 1 to 32 units, each steered to one side of the load, unit current copied from VG |
+| trim_dac | xschem/trim_dac.sch | six binary NMOS sinks of 1 to 32 units, each steered to one side of the load, unit current copied from VG into a bank of 45 devices of the units' geometry, whose gate line is driven by an lvt source follower |
 | startup | xschem/startup.sch | kicks INA and VPT until Q1 carries a fixed share of its PTAT current, then raises CORE_OK |
 | cal_sw | xschem/cal_sw.sch | loop switch from the amplifier to VG, input tie switches, comparator read gate |
-| cas_bias | xschem/cas_bias.sch | VCP and VCN for the low-voltage cascodes |
+| cas_bias | xschem/cas_bias.sch | VCP and VCN for the low-voltage cascodes, 5 pF MIM capacitor from VCP to VDD so that VCP follows supply ripple |
 | bias_bank | xschem/bias_bank.sch | four cascoded PMOS sources and two cascoded NMOS sinks |
 | watrim_analog | xschem/watrim_analog.sch | the analog top |
 | watrim_logic | spice/watrim_logic.spice | d_cosim instance of the controller (Verilator) with bridges and kit buffers to the switches |
