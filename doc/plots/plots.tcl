@@ -37,7 +37,7 @@ proc plot {name source script} {
     puts $channel "set grid"
     puts $channel "set key outside right top"
     puts $channel "set bmargin 5"
-    puts $channel "set label 99 '$source; $::run' at screen 0.01,0.025 font ',8'"
+    puts $channel "set label 99 '$source; $::run' at screen 0.01,0.025 font ',8' noenhanced"
     puts $channel $script
     close $channel
     if {[catch {exec gnuplot $path 2>@1} message]} {

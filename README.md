@@ -43,27 +43,28 @@ Two commands cover normal use. `make sim` builds the netlists and runs the whole
 
 ## Results
 
-The figures below come from `make test` of commit 1ba530d on a clean clone with an empty HOME (`.ci/run`, 1343 s on an 8-core machine), which ended `SIGNOFF PASS` for watrim and for the three drawn blocks. Stretch rows in the same run: offset_residual_stretch met at 0.534 mV (ss_cold sample 17), accuracy_untrimmed missed at 24.2% (ff_hot sample 9), supply_sensitivity met at 62.9 %/V (ss_cold). The sigma rows print sigma over mean as a fraction. In that run bg_core, err_amp and trim_dac are simulated from their capacitance-only extractions and every other block from its schematic netlist with estimated wire loads; signoff labels the rows "met on the schematic" because not every block is drawn. Each figure is the worst over the corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C, high resistors; ff_hot: ff, 1.98 V, 85 C, low resistors) and, where a row has samples, over 30 fixed-seed mismatch samples. The datasheet (doc/datasheet.md) has every row with its source and the main curves.
+The figures below come from `make test` of commit 7fb21a5 on a clean clone with an empty HOME (`.ci/run`, 1635 s on an 8-core machine), which ended `SIGNOFF PASS` for watrim and for the three drawn blocks. Stretch rows in the same run: offset_residual_stretch met at 0.545 mV (tt sample 3), accuracy_untrimmed missed at 27.1% (ff_hot sample 17), supply_sensitivity met at 49.6 %/V (ss_cold). The sigma rows print sigma over mean as a fraction. In that run bg_core, err_amp and trim_dac are simulated from their capacitance-only extractions and every other block from its schematic netlist with estimated wire loads; signoff labels the rows "met on the schematic" because not every block is drawn. Each figure is the worst over the corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C, high resistors; ff_hot: ff, 1.98 V, 85 C, low resistors) and, where a row has samples, over 30 fixed-seed mismatch samples. The datasheet (doc/datasheet.md) has every row with its source and the main curves.
 
 | row | limit | figure | where |
 |---|---|---|---|
-| function_tt | at most 2 | 1.57384 % | tt tramp=10u |
-| function_corners | at most 25 | 14.3848 % | ff_hot tramp=10u |
-| settling | at most 80 | 74.7663 us | ss_cold tramp=200u |
-| offset_residual | at most 1.5 | 0.533688 mV | ss_cold sample 17 |
-| tempco | at most 120 | 80.6669 ppm/C | ff_hot |
-| sigma_src1 | at most 0.015 | 0.007335557 | ss_cold temp=27, sigma/mean of 30 samples |
-| sigma_src2 | at most 0.015 | 0.006941183 | ss_cold temp=27, sigma/mean of 30 samples |
-| sigma_src3 | at most 0.015 | 0.006443823 | ss_cold temp=27, sigma/mean of 30 samples |
-| sigma_src4 | at most 0.015 | 0.005776765 | ss_cold temp=27, sigma/mean of 30 samples |
-| sigma_snk1 | at most 0.015 | 0.007033817 | ss_cold temp=27, sigma/mean of 30 samples |
-| sigma_snk2 | at most 0.015 | 0.006813584 | ss_cold temp=27, sigma/mean of 30 samples |
-| line_compliance | at most 1 | 0.5219344 % | ss_cold |
-| supply_current | at most 100 | 53.10923 uA | tt |
-| phase_margin | at least 50 | 75.1954 deg | ss_cold |
-| startup_time | at most 20 | 7.64405 us | ss_cold tramp=10u |
-| startup_release | at most 20 | 0.007031342 nA | ff_hot tramp=10u |
-| model_agreement | at most 0.5 | 0.3253 % | tt |
+| function_tt | at most 2 | 1.60903 % | tt tramp=10u |
+| function_corners | at most 25 | 15.6246 % | ff_hot tramp=10u |
+| settling | at most 80 | 71.6813 us | ss_cold tramp=200u |
+| offset_residual | at most 1.5 | 0.545418 mV | tt sample 3 |
+| tempco | at most 120 | 63.6267 ppm/C | ff_hot |
+| sigma_src1 | at most 0.015 | 0.007319612 | ss_cold temp=27, sigma/mean of 30 samples |
+| sigma_src2 | at most 0.015 | 0.007391092 | ss_cold temp=27, sigma/mean of 30 samples |
+| sigma_src3 | at most 0.015 | 0.008439895 | ss_cold temp=27, sigma/mean of 30 samples |
+| sigma_src4 | at most 0.015 | 0.007594412 | ss_cold temp=27, sigma/mean of 30 samples |
+| sigma_snk1 | at most 0.015 | 0.007593587 | ss_cold temp=27, sigma/mean of 30 samples |
+| sigma_snk2 | at most 0.015 | 0.007005821 | ss_cold temp=27, sigma/mean of 30 samples |
+| line_compliance | at most 1 | 0.382455 % | ss_cold |
+| supply_current | at most 100 | 60.73621 uA | tt |
+| phase_margin | at least 50 | 73.2119 deg | ss_cold |
+| phase_margin_schematic | at least 50 | 72.0193 deg | ss_cold |
+| startup_time | at most 20 | 8.11128 us | ss_cold tramp=10u |
+| startup_release | at most 20 | 0.007029567 nA | ff_hot tramp=10u |
+| model_agreement | at most 0.5 | 0.13 % | tt |
 | ctrl_bench_failures | at most 0 | 0 | tt |
 | ctrl_bench_codes | at least 64 | 64 | tt |
 | ctrl_reset_unknown | at most 0 | 0 | tt |
@@ -75,25 +76,26 @@ The project's own rows, in the same run:
 
 | row | limit | figure | where |
 |---|---|---|---|
-| phase_margin_schematic | at least 50 | 73.8354 deg | ss_cold |
-| tempco_mismatch | at most 120 | 114.923 ppm/C | tt sample 13 |
-| tempco_same_sample | at most 0.1 | 0.0001386 % | tt sample 28 |
-| startup_mismatch | at most 20 | 8.45421 us | ss_cold tramp=10u sample 10 |
-| vg_droop | at most 1 | 0.22072 mV | ss_cold tramp=10u |
-| dac_span | at least 20 | 23.31169 mV | ff_hot |
-| dac_step | at most 1 | 0.8470455 mV | ss_cold |
-| startup_release_window | at least 50, at most 90 | 58.76603 % | ff_hot |
-| startup_release_ff_cold | at least 50, at most 90 | 84.09721 % | ff_hot temp=-40 vdd=1.62 |
-| offset_forced_residual | at most 1.5 | 0.930257 mV | ss_cold vos=10.5m |
+| tempco_mismatch | at most 120 | 113.701 ppm/C | tt sample 21 |
+| tempco_same_sample | at most 0.1 | 0.0001439 % | tt sample 16 |
+| startup_mismatch | at most 20 | 8.99885 us | ss_cold tramp=10u sample 3 |
+| vg_droop | at most 1 | 0.195637 mV | ss_cold tramp=10u |
+| dac_span | at least 20 | 24.20642 mV | ss_cold |
+| dac_step | at most 1 | 0.8022904 mV | ff_hot |
+| startup_release_window | at least 50, at most 90 | 59.17984 % | ff_hot |
+| startup_release_ff_cold | at least 50, at most 90 | 82.04518 % | ff_hot temp=-40 vdd=1.62 |
+| offset_forced_residual | at most 1.5 | 0.550048 mV | tt vos=10.5m |
 | offset_forced_ready | at least 1 | 1 | tt vos=10.5m |
-| code_error_steps | at most 1 | 1 | ss_cold vos=10.5m |
-| pd_current | at most 0.5 | 0.200098 uA | ff_hot |
+| code_error_steps | at most 1 | 1 | tt vos=10.5m |
+| pd_current | at most 0.5 | 0.224966 uA | ff_hot |
 | model_iout_tt | at least 9.8, at most 10.2 | 9.89593 uA | tt |
-| supply_step_pct | at most 10 | 7.519676 % | ss_cold |
-| supply_ripple_pct | at most 2 | 1.09647 % | ss_cold |
-| settling_ff_lv | at most 80 | 69.2018 us | ff_hot tramp=200u vdd=1.62 |
+| supply_step_pct | at most 10 | 6.102013 % | ss_cold |
+| supply_ripple_pct | at most 2 | 0.6804094 % | ss_cold |
+| settling_ff_lv | at most 80 | 70.3651 us | ff_hot tramp=200u vdd=1.62 |
+| ptat_line_pct | at most 1 | 0.1399541 % | ss_cold |
+| ptat_temp_ratio | at least 1.35 | 1.404446 | ff_hot |
 
-The four faults are caught: miller_cap_small by phase_margin_schematic (7.3 deg at ss_cold, on the folded amplifier), q2_seven_units by model_iout_tt (9.57 uA), window_low_unclamped by ctrl_bench_failures (1 failure) and, in the bg_core configuration, q2_emitter_open by LVS. With the first amplifier the stability bench reached its operating point at ss_cold and ff_hot only through ngspice's transient fallback; the run of 1ba530d printed no such note. The bench prints a margin only where the loop gain at 100 Hz is at least 40 dB.
+The four faults are caught: miller_cap_small by phase_margin_schematic (11.7 deg at ss_cold, on the folded amplifier), q2_seven_units by model_iout_tt (9.57 uA), window_low_unclamped by ctrl_bench_failures (1 failure) and, in the bg_core configuration, q2_emitter_open by LVS. The stability bench prints a margin only where the loop gain at 100 Hz is at least 40 dB.
 
 A run with every block from its schematic (`signoff sim signoff/watrim.toml --schematic`, every bench) was last made at commit 32fd316, before the controller's searches changed, and met every locked row, offset_residual_stretch included (0.67 mV).
 
@@ -113,19 +115,19 @@ With the folded amplifier the tempco bench was run over the 30 samples at ss_col
 
 The error amplifier is folded so that its output stage and its compensation are referred to VDD (doc/folded-amplifier.md). OUT is driven by a PMOS common source from VDD, and the Miller capacitor returns to the PMOS mirror's output node, a VSG below VDD. Above the loop's bandwidth VG therefore follows the supply, and every output device keeps its VSG through a supply step or ripple. The first amplifier's NMOS second stage held VG to ground there, so a 100 mV step moved the outputs by 53% to 94%.
 
-The supply_step bench calibrates the chip, steps VDD up and back down by 100 mV in 10 ns after READY, and then applies 20 mV of ripple for 30 us at 100 kHz and 5 us at 1 MHz. Tracking is a node's ripple amplitude as a share of the supply's. In `make test` of commit 1ba530d (core, amplifier and DAC extracted):
+The supply_step bench calibrates the chip, steps VDD up and back down by 100 mV in 10 ns after READY, and then applies 20 mV of ripple for 30 us at 100 kHz and 5 us at 1 MHz. Tracking is a node's ripple amplitude as a share of the supply's. VCP carries a 5 pF MIM capacitor to VDD in cas_bias, so that the cascodes' VSG, which sets the main devices' VSD, follows the supply as closely as VG. In `make test` of commit 7fb21a5 (core, amplifier and DAC extracted):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| worst output excursion after the steps (supply_step_pct, 10%) | 6.04% | 7.52% | 4.87% |
-| output ripple at 100 kHz | 0.15% | 0.27% | 0.11% |
-| output ripple at 1 MHz (supply_ripple_pct, 2%) | 0.68% | 1.10% | 0.42% |
-| VG tracking, 100 kHz / 1 MHz | 99.8% / 96.1% | 99.8% / 94.9% | 99.9% / 97.2% |
-| VCP tracking, 100 kHz / 1 MHz | 99.0% / 93.6% | 99.0% / 93.4% | 99.1% / 94.2% |
+| worst output excursion after the steps (supply_step_pct, 10%) | 5.16% | 6.10% | 4.20% |
+| output ripple at 100 kHz | 0.11% | 0.20% | 0.09% |
+| output ripple at 1 MHz (supply_ripple_pct, 2%) | 0.42% | 0.68% | 0.36% |
+| VG tracking, 100 kHz / 1 MHz | 100.0% / 97.5% | 100.1% / 96.8% | 100.0% / 97.6% |
+| VCP tracking, 100 kHz / 1 MHz | 99.1% / 98.3% | 99.0% / 98.7% | 99.0% / 98.0% |
 
-Since commit 85e2a89 a 5 pF MIM capacitor from VCP to VDD in cas_bias makes VCP follow 98.1% (tt), 98.6% (ss_cold) and 97.9% (ff_hot) of the 1 MHz ripple, against VG's 96.1%, 95.1% and 97.1%, with supply_step_pct at most 6.1% and supply_ripple_pct at most 1.07% (`signoff sim` of the supply_step bench at each corner, extracted as above). At 100 kHz VCP follows 98.6 to 98.8%.
+Without the capacitor (`make test` of commit 1ba530d) VCP followed 93.4% to 94.2% at 1 MHz and the outputs rippled by up to 1.10%. At 100 kHz VCP still follows about 1% less than VG, which the capacitor cannot change.
 
-The supply_ac bench (loop closed on code 32, start-up attached) gives the output's change per volt of supply from 100 Hz to 10 MHz: at most 62.9 %/V (ss_cold), against 676 %/V at 1 MHz at tt with the first amplifier. The datasheet has the curve.
+The supply_ac bench (loop closed on code 32, start-up attached) gives the output's change per volt of supply from 100 Hz to 10 MHz: at most 49.6 %/V (ss_cold, same run), against 676 %/V at 1 MHz at tt with the first amplifier. The datasheet has the curve.
 
 ## Model
 
@@ -137,7 +139,7 @@ model/watrim.va is a static Verilog-A model (OpenVAF) of the chip written as the
 
 and each output is that current times its copy ratio, a supply term and an output-voltage term, with a tanh knee at the edge of compliance. The DAC's step follows the current held on VG and the resistors' coefficient, and a comparator output answers whether the code under trial, half a step low, lies below the loop's null. Mismatch enters through vos and three parameters: M2 against M1, one tap ratio against the other, and each output's copy.
 
-The model bench (benches/model.tcl, command bench `model`, at tt) fits it to block simulations of the netlists that signoff supplies: the core with cas_bias and bias_bank on a bench amplifier swept from -40 to 85 C (VEB1, dVBE, tap ratio, copy ratios), the core's R1 and R2 strings from the kit's units, the supply and output-voltage slopes, and the DAC's transfer bench (step, and the amplifier's own offset at the middle codes). The block simulations walk the temperature in 5 C steps from 25 C, one operating point per ngspice process, each from every node of the point before, because in signoff's compatibility mode ngspice solves every point of a dc sweep from scratch. It then compiles the model and compares it with the chip, extracted as in the sign-off run, at code 32 over six temperatures. The fit of the run of 257c67a:
+The model bench (benches/model.tcl, command bench `model`, at tt) fits it to block simulations of the netlists that signoff supplies: the core with cas_bias and bias_bank on a bench amplifier swept from -40 to 85 C (VEB1, dVBE, tap ratio, copy ratios), the core's R1 and R2 strings from the kit's units, the supply and output-voltage slopes, and the DAC's transfer bench (step, and the amplifier's own offset at the middle codes). The block simulations walk the temperature in 5 C steps from 25 C, one operating point per ngspice process, each from every node of the point before, because in signoff's compatibility mode ngspice solves every point of a dc sweep from scratch. It then compiles the model and compares it with the chip, extracted as in the sign-off run, at code 32 over six temperatures. The fit in `make test` of commit 7fb21a5:
 
 | parameter | value | parameter | value |
 |---|---|---|---|
@@ -145,39 +147,39 @@ The model bench (benches/model.tcl, command bench `model`, at tt) fits it to blo
 | VEB0 at 27 C | 721.67 mV | R2 | 143.21 kohm |
 | VG0 | 1.1032 V | tc1, tc2 | 496.85 ppm/K, 1.20 ppm/K2 |
 | XTI' | 4.98 | tap ratio k | 0.65385 |
-| trim step | 0.7844 mV | amplifier offset at the middle codes | -0.143 mV |
+| trim step | 0.7784 mV | amplifier offset at the middle codes | +0.052 mV |
 | source copy ratio | 0.98991 | sink copy ratio | 0.99017 |
 | supply slope | 0.163%/V | output slope | 0.162%/V |
 
 | temperature | chip (extracted) | model | chip INB - INA |
 |---|---|---|---|
-| -40 C | 9.8491 uA | 9.8748 uA | 0.195 mV |
-| -15 C | 9.9005 uA | 9.9156 uA | 0.220 mV |
-| 10 C | 9.9292 uA | 9.9334 uA | 0.243 mV |
-| 35 C | 9.9359 uA | 9.9294 uA | 0.261 mV |
-| 60 C | 9.9219 uA | 9.9050 uA | 0.273 mV |
-| 85 C | 9.8883 uA | 9.8615 uA | 0.279 mV |
+| -40 C | 9.8961 uA | 9.9043 uA | 0.481 mV |
+| -15 C | 9.9423 uA | 9.9448 uA | 0.477 mV |
+| 10 C | 9.9644 uA | 9.9623 uA | 0.461 mV |
+| 35 C | 9.9641 uA | 9.9580 uA | 0.437 mV |
+| 60 C | 9.9428 uA | 9.9331 uA | 0.406 mV |
+| 85 C | 9.9021 uA | 9.8892 uA | 0.368 mV |
 
-The worst difference is 0.27% (model_agreement, limit 0.5%). Most of it is the amplifier's offset, which the model holds at its 27 C value while the chip's drifts by 84 uV over the range. The model's own output on its null at 27 C is 9.90 uA (project row model_iout_tt, within the 2% of function_tt). The fault tests/faults/q2_seven_units.patch enters and draws Q2 as seven units: the fit then gives an emission coefficient of 0.950 and the model's output 9.57 uA, and model_iout_tt catches it.
+The worst difference is 0.13% (model_agreement, limit 0.5%). Most of it is the amplifier's offset, which the model holds at its 27 C value while the chip's moves by 113 uV over the range. The model's own output on its null at 27 C is 9.90 uA (project row model_iout_tt, within the 2% of function_tt). The fault tests/faults/q2_seven_units.patch enters and draws Q2 as seven units: the fit then gives an emission coefficient of 0.950 and the model's output 9.57 uA (the faults step of the same run), and model_iout_tt catches it.
 
-**Calibration yield.** `make yield` (model/yield.tcl) draws the amplifier's offset and the mismatch terms for each part, runs both of the controller's searches on the model's comparator as rtl/watrim_ctrl.sv sequences them, and closes the loop on the final code. The sigmas come from the mismatch samples of the sign-off run that it reads: the amplifier's offset from the 30 untrimmed samples at tt (INB - INA at code 32), M1 against M2 and the tap ratios together from the spread of each calibrated sample's mean output at tt, less what its residual offset explains, and each output's copy from the spread of the outputs about their sample's mean. `make yield` with the model and controller of commit 257c67a, 20,000 draws with seed 11 (draw_seed in model/yield.tcl, set by YIELD_SEED), read the sign-off run of 257c67a and took 307 s:
+**Calibration yield.** `make yield` (model/yield.tcl) draws the amplifier's offset and the mismatch terms for each part, runs both of the controller's searches on the model's comparator as rtl/watrim_ctrl.sv sequences them, and closes the loop on the final code. The sigmas come from the mismatch samples of the sign-off run that it reads: the amplifier's offset from the 30 untrimmed samples at tt (INB - INA at code 32), M1 against M2 and the tap ratios together from the spread of each calibrated sample's mean output at tt, less what its residual offset explains, and each output's copy from the spread of the outputs about their sample's mean. `make yield` with the model and controller of commit 7fb21a5, 20,000 draws with seed 11 (draw_seed in model/yield.tcl, set by YIELD_SEED), read the sign-off run of 7fb21a5 (the clean-clone `make test` above) and took 186 s:
 
 | drawn term | sigma | from |
 |---|---|---|
-| amplifier offset, INB - INA at code 32 | 3.22 mV | 30 untrimmed samples at tt |
-| M1 against M2 with the tap ratios | 0.68% | 30 calibrated samples at tt, sample means |
-| each output's copy | 0.26% | the same samples, outputs about their sample's mean |
+| amplifier offset, INB - INA at code 32 | 2.62 mV | 30 untrimmed samples at tt |
+| M1 against M2 with the tap ratios | 0.61% | 30 calibrated samples at tt, sample means |
+| each output's copy | 0.25% | the same samples, outputs about their sample's mean |
 
 | result | value |
 |---|---|
-| offset left after calibration | mean -0.001 mV, sigma 0.23 mV, worst 0.89 mV |
+| offset left after calibration | mean +0.001 mV, sigma 0.23 mV, worst 0.74 mV |
 | parts within 1.5 mV | 100% (20,000 of 20,000) |
-| worst of six outputs against the mean of all outputs | mean 0.95%, worst 3.43% |
-| parts with all six outputs within 1.5% | 86.7% (2,660 of 20,000 miss) |
+| worst of six outputs against the mean of all outputs | mean 0.88%, worst 3.10% |
+| parts with all six outputs within 1.5% | 90.5% (1,894 of 20,000 miss) |
 | codes clamped at 0 or 63 | none |
-| draws where the second search changed the first result | 10,104 |
+| draws where the second search changed the first result | 9,936 |
 
-Every miss against 1.5% comes from the terms that calibration does not remove, M1 against M2 and the tap ratios above all. A residual offset above half a step (0.39 mV) arises where the second search, run at the current held on the first result, ends one code from the closed loop's best. The failing draws are listed in build/yield/summary.txt, which is not committed. The transistors' own residual offset after calibration (cal bench, 30 samples a corner, `make test` of commit 1ba530d) is centred at -0.019 mV at tt, -0.006 mV at ss_cold and -0.003 mV at ff_hot. With the first amplifier it was centred at +0.25 mV and +0.39 mV at tt and ss_cold, which took offset_residual_stretch to 0.76 mV. The folded amplifier's equaliser leaves its first stage within 8 to 10 mV of the trip point, and its two first-stage nodes are drawn alike (LOADA 27.6 fF against LOADB 27.2 fF, where the first layout had 12 against 36 fF). Which of the two carried the shift was not separated.
+Every miss against 1.5% comes from the terms that calibration does not remove, M1 against M2 and the tap ratios above all. A residual offset above half a step (0.39 mV) arises where the second search, run at the current held on the first result, ends one code from the closed loop's best. The failing draws are listed in build/yield/summary.txt, which is not committed. The transistors' own residual offset after calibration (cal bench, 30 samples a corner, `make test` of commit 7fb21a5) is centred at -0.016 mV at tt, -0.079 mV at ss_cold and +0.031 mV at ff_hot, with a standard deviation of 0.24 to 0.29 mV. With the first amplifier it was centred at +0.25 mV and +0.39 mV at tt and ss_cold, which took offset_residual_stretch to 0.76 mV. The folded amplifier's equaliser leaves its first stage within 8 to 10 mV of the trip point, and its two first-stage nodes are drawn alike (LOADA 27.6 fF against LOADB 27.2 fF, where the first layout had 12 against 36 fF). Which of the two carried the shift was not separated.
 
 ## Controller
 
@@ -220,33 +222,34 @@ The project needs the chip machine image's tools: ngspice 45 with d_cosim, xsche
 | `make plots` | draws the datasheet's curves into doc/plots/ from the last `make test` and `make yield`, installing gnuplot if it is missing (outside CI) |
 | `make test` | the test command: builds, runs the tcltest suites, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 
-CI runs `.ci/run`, which installs what the build uses and calls `make test`. On a clean clone of commit 1ba530d with an empty HOME, on an 8-core machine with nothing else running, `make test` took 1343 s, nearly all of it in `signoff run` of signoff/watrim.toml (spec 1275 s), and ended as in the Results above. Its benches took 9,215 CPU-seconds, each bench's share being the sum of its ngspice or command runs' wall times, read from the start and end times of each run's command and log files in build/signoff/watrim/spec:
+CI runs `.ci/run`, which installs what the build uses and calls `make test`. On a clean clone of commit 7fb21a5 with an empty HOME, on an 8-core machine with nothing else running, `make test` took 1635 s, nearly all of it in `signoff run` of signoff/watrim.toml (spec 1515 s), and ended as in the Results above. Its benches took 11,536 CPU-seconds, each bench's share being the sum of its ngspice or command runs' wall times, read from the start and end times of each run's command and log files in build/signoff/watrim/spec:
 
 | bench | runs | CPU time |
 |---|---|---|
-| cal | 180 | 3723 s |
-| tempco | 33 | 3186 s |
-| whole | 14 | 640 s |
-| untrimmed | 90 | 494 s |
-| supply_step | 3 | 288 s |
-| startup | 69 | 195 s |
-| dac | 3 | 158 s |
-| cal_offset | 6 | 148 s |
-| flow | 1 | 116 s |
+| cal | 180 | 4661 s |
+| tempco | 33 | 4174 s |
+| whole | 7 | 777 s |
+| untrimmed | 90 | 636 s |
+| supply_step | 3 | 303 s |
+| startup | 69 | 242 s |
+| cal_offset | 6 | 190 s |
+| dac | 3 | 132 s |
+| flow | 1 | 115 s |
 | model | 1 | 100 s |
-| line | 3 | 38 s |
-| idle | 1 | 37 s |
-| stab | 3 | 25 s |
-| stab_schematic | 3 | 18 s |
-| supply_ac | 3 | 17 s |
+| line | 3 | 51 s |
+| idle | 1 | 48 s |
+| stab | 3 | 30 s |
+| stab_schematic | 3 | 23 s |
+| supply_ac | 3 | 20 s |
+| pd_current | 3 | 14 s |
 | ctrl | 1 | 13 s |
-| pd_current | 3 | 11 s |
-| release | 4 | 6 s |
+| release | 4 | 7 s |
+| ptat | 3 | 2 s |
 | ctrl_reset | 1 | under 1 s |
 
-The faults took 96 s more. The run of 257c67a, before the changes below and the folded amplifier, took 1952 s and 14,565 CPU-seconds (cal 7017 s, tempco 4021 s).
+The faults took 94 s more. The run of 257c67a, before the folded amplifier and the cost cuts, took 1952 s and 14,565 CPU-seconds (cal 7017 s, tempco 4021 s).
 
-Since that run the transient benches use the KLU solver, and the cal, untrimmed, cal_offset and tempco calibration runs restore the trtol of 7 that ngspice lowers for XSPICE devices. The start-up bench takes longer steps with a smaller chgtol, and vg_droop is read from the whole bench, so the cal bench makes 180 runs. In matched runs at tt and ss_cold no figure that a row reads moved by more than 0.001 mV, 0.01% or 0.01 us, apart from the start-up's release current with the 200 us ramp, which the old step read low. They put the sign-off run at about 7,700 CPU-seconds before the supply rows and the folded amplifier were added; the run above measured 9,215. The note "Sign-off run cost" in doc/ has the runs, the bounds and the estimate for each bench.
+The cal, untrimmed, cal_offset and tempco calibration runs restore the trtol of 7 that ngspice lowers for XSPICE devices. The start-up bench takes longer steps with a smaller chgtol and uses KLU, and vg_droop is read from the whole bench, so the cal bench makes 180 runs. The chip benches went back to ngspice's default solver after KLU stopped seven runs of `make crossings` on a time step, which costs them about 15% (the run of 1ba530d, with KLU and before the DAC's buffer and the PTAT bias, took 1343 s and 9,215 CPU-seconds). The note "Sign-off run cost" in doc/ has the runs, the bounds and the estimate for each bench.
 
 ## Layout
 
@@ -256,9 +259,9 @@ The core, the amplifier and the trim DAC are drawn in Magic by one Tcl script ea
 |---|---|---|---|---|
 | bg_core | 5 x 5 PNP array, Q1 central, Q2 around it, dummy ring; R1 and the four R2 strings in one interdigitated row of 56 units with dummy ends; M1 and M2 as one ABBA device, cascodes beside | 20501 um2 | 515 fF | branch current 8.77 uA (8 to 13 uA), ss_cold |
 | err_amp | input pair as one four-finger cell (A B B A) in its own n-well on CS; folding sinks A B B A A B, mirror A B B A beside M6; 54 resistor units in one interleaved row; 53 x 53 um MIM beside the PMOS row | 42134 um2 | 1677 fF | input offset -0.061 mV (within +-1 mV), ff_hot |
-| trim_dac | one column of 63 unit sinks, the diodes and the half-step unit, every group mirrored about the centre, dummies at both ends; switches beside | 9982 um2 | 505 fF | step error 0.24% (2%, normal and compare mode and the half-step shift), ff_hot |
+| trim_dac | one column of 63 unit sinks, 45 bank devices and the half-step unit, every group mirrored about the centre, ten ND capacitor devices and dummies at the ends; switches beside; the gate-line follower and its sink mirror in a row below the PMOS copies | 16934 um2 | 812 fF | step error 0.25% (2%, normal and compare mode and the half-step shift), ff_hot; NG settles in 10.7 us (12 us), ss_cold, and moves 0.81 mV peak to peak over code steps (1.5 mV), ff_hot |
 
-Areas, wiring capacitance and the block rows come from `signoff run` of each analog configuration, extracted, in `make test` of commit 1ba530d. The pictures in doc/layout/ are drawn from the GDS by doc/layout/layout_png.py (KLayout's Python module).
+Areas, wiring capacitance and the block rows come from `signoff run` of each analog configuration, extracted, in `make test` of commit 7fb21a5. The pictures in doc/layout/ are drawn from the GDS by doc/layout/layout_png.py (KLayout's Python module).
 
 A layout fault is planted by tests/faults/q2_emitter_open.patch, which leaves one Q2 emitter off the E2 ring; the bg_core configuration's LVS catches it.
 

@@ -26,7 +26,7 @@ watrim is a 10 uA bias generator for the receive chain of a SKY130 radio. A curr
 - EN must be held low until VDD is within range. With EN tied to a slowly rising supply the core starts, but the calibration would run below the amplifier's headroom and is not supported.
 - CLK must run from EN to READY. Without a clock the controller stays at code 32 with the loop closed, so the outputs carry the untrimmed current. A clock that stops during a search leaves the loop open with VG held on its own capacitance, and the code is not finished until the clock returns.
 - The outputs are valid from READY, and within 1% of their final value at most 80 us after EN (settling row). The code is held until EN falls.
-- With EN low the supply current is below 0.5 uA (pd_current row, 0.20 uA at ff_hot, extracted, `make test` of commit 257c67a).
+- With EN low the supply current is below 0.5 uA (pd_current row, 0.22 uA at ff_hot, extracted, `make test` of commit 7fb21a5).
 
 ## Calibration
 
@@ -38,49 +38,54 @@ Calibration removes the amplifier's offset only. The mismatch of M1 against M2, 
 
 ## Performance
 
-The error amplifier has since been folded with its output referred to VDD. The README's Results and Supply rejection sections carry the figures of `make test` of commit 1ba530d (SIGNOFF PASS, supply_step_pct 7.5%, supply_ripple_pct 1.10%, offset_residual 0.53 mV); this table and the curves have not been redrawn from that run yet. Every figure below comes from `make test` of commit 257c67a (`signoff run signoff/watrim.toml`, clean clone, `SIGNOFF PASS`). Each is the worst over tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors) and ff_hot (ff, 1.98 V, 85 C, low resistors) and, where a row has samples, over 30 fixed-seed mismatch samples. In the source column, "extracted" means the chip with the core, the amplifier and the trim DAC simulated from their capacitance-only extractions and every other block from its schematic with estimated wire loads.
+Every figure below comes from `make test` of commit 7fb21a5 (`signoff run signoff/watrim.toml`, clean clone, `SIGNOFF PASS`). Each is the worst over tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors) and ff_hot (ff, 1.98 V, 85 C, low resistors) and, where a row has samples, over 30 fixed-seed mismatch samples. In the source column, "extracted" means the chip with the core, the amplifier and the trim DAC simulated from their capacitance-only extractions and every other block from its schematic with estimated wire loads.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
-| function_tt, worst output after calibration, from 10 uA | 2% | 0.64% | tt | extracted |
-| function_corners | 25% | 15.5% | ff_hot | extracted |
-| settling, EN to every output within 1% of final | 80 us | 75.3 us | ss_cold, 200 us ramp | extracted |
-| offset_residual, after calibration | 1.5 mV | 0.76 mV | ss_cold sample 29 | extracted |
-| offset_residual_stretch (stretch) | 0.75 mV | 0.76 mV, missed | ss_cold sample 29 | extracted |
-| offset_before, reported | none | -6.4 to 5.3 mV | 90 samples | extracted |
-| accuracy_untrimmed (stretch) | 10% | 24.5%, missed | ff_hot sample 18 | extracted |
-| tempco, box method, code found at 27 C held | 120 ppm/C | 71.4 ppm/C | ff_hot | extracted |
-| sigma_src1 to sigma_src4, sigma over mean | 1.5% | 0.85% | src3, tt, 27 C | extracted |
-| sigma_snk1, sigma_snk2 | 1.5% | 0.93% | snk2, tt, 27 C | extracted |
-| line_compliance, 1.62 to 1.98 V over the compliance range | 1% | 0.22% | ff_hot | extracted |
-| supply_current, less the delivered currents | 100 uA | 47.7 uA | tt | extracted |
-| phase_margin, start-up attached | 50 deg | 84.4 deg | ss_cold | extracted |
-| startup_time, from an all-zero state | 20 us | 2.0 us | ss_cold, 10 us ramp | extracted |
+| function_tt, worst output after calibration, from 10 uA | 2% | 1.61% | tt | extracted |
+| function_corners | 25% | 15.6% | ff_hot | extracted |
+| settling, EN to every output within 1% of final | 80 us | 71.7 us | ss_cold, 200 us ramp | extracted |
+| offset_residual, after calibration | 1.5 mV | 0.55 mV | tt sample 3 | extracted |
+| offset_residual_stretch (stretch) | 0.75 mV | 0.55 mV | tt sample 3 | extracted |
+| offset_before, reported | none | -4.5 to 6.8 mV | 90 samples | extracted |
+| accuracy_untrimmed (stretch) | 10% | 27.1%, missed | ff_hot sample 17 | extracted |
+| tempco, box method, code found at 27 C held | 120 ppm/C | 63.6 ppm/C | ff_hot | extracted |
+| sigma_src1 to sigma_src4, sigma over mean | 1.5% | 0.84% | src3, ss_cold, 27 C | extracted |
+| sigma_snk1, sigma_snk2 | 1.5% | 0.76% | snk1, ss_cold, 27 C | extracted |
+| line_compliance, 1.62 to 1.98 V over the compliance range | 1% | 0.38% | ss_cold | extracted |
+| supply_current, less the delivered currents | 100 uA | 60.7 uA | tt | extracted |
+| phase_margin, start-up attached | 50 deg | 73.2 deg | ss_cold | extracted |
+| phase_margin_schematic | 50 deg | 72.0 deg | ss_cold | schematic |
+| startup_time, from an all-zero state | 20 us | 8.1 us | ss_cold, 10 us ramp | extracted |
 | startup_release, start-up current once the core conducts | 20 nA | 0.007 nA | ff_hot | extracted |
-| model_agreement, -40 to 85 C | 0.5% | 0.27% | tt | model against extracted |
+| model_agreement, -40 to 85 C | 0.5% | 0.13% | tt | model against extracted |
 | ctrl_bench_failures | 0 | 0 | | RTL against the model |
 | ctrl_bench_codes | at least 64 | 64 | | RTL against the model |
 | ctrl_reset_unknown | 0 | 0 | | RTL in Icarus |
 | flow_violations | 0 | 0 | | routed controller |
 | flow_slack_slow, 5% derate | at least 0 ns | 0.226 ns | ss_n40C_1v60 | routed controller |
 | flow_slack_fast, 5% derate | at least 0 ns | 0.112 ns | ff_n40C_1v95 | routed controller |
-| phase_margin_schematic (project) | 50 deg | 84.9 deg | ss_cold | schematic |
-| tempco_mismatch (project) | 120 ppm/C | 101.4 ppm/C | tt sample 10 | extracted |
-| tempco_same_sample (project) | 0.1% | 0.00005% | tt sample 22 | extracted |
-| startup_mismatch, 10 us ramp (project) | 20 us | 2.5 us | ss_cold sample 30 | extracted |
-| vg_droop over the hold (project) | 1 mV | 0.23 mV | ss_cold | extracted |
-| dac_span, each way (project) | at least 20 mV | 24.0 mV | ff_hot | extracted |
-| dac_step (project) | 1.0 mV | 0.89 mV | ss_cold | extracted |
-| startup_release_window (project) | 50% to 90% | 58.8% to 79.5% | ff_hot, ss_cold | extracted |
-| startup_release_ff_cold (project) | 50% to 90% | 84.1% | ff, -40 C, 1.62 V | extracted |
-| offset_forced_residual, 10.5 mV forced (project) | 1.5 mV | 0.35 mV | tt, -10.5 mV | extracted |
+| tempco_mismatch (project) | 120 ppm/C | 113.7 ppm/C | tt sample 21 | extracted |
+| tempco_same_sample (project) | 0.1% | 0.00014% | tt sample 16 | extracted |
+| startup_mismatch, 10 us ramp (project) | 20 us | 9.0 us | ss_cold sample 3 | extracted |
+| vg_droop over the hold (project) | 1 mV | 0.20 mV | ss_cold | extracted |
+| dac_span, each way (project) | at least 20 mV | 24.2 mV | ss_cold | extracted |
+| dac_step (project) | 1.0 mV | 0.80 mV | ff_hot | extracted |
+| startup_release_window (project) | 50% to 90% | 59.2% to 78.0% | ff_hot, ss_cold | extracted |
+| startup_release_ff_cold (project) | 50% to 90% | 82.0% | ff, -40 C, 1.62 V | extracted |
+| offset_forced_residual, 10.5 mV forced (project) | 1.5 mV | 0.55 mV | tt, +10.5 mV | extracted |
 | offset_forced_ready (project) | READY | met | every corner, both signs | extracted |
-| code_error_steps (project) | 1 step | 0 | every corner | extracted |
-| pd_current, EN low (project) | 0.5 uA | 0.20 uA | ff_hot | extracted |
+| code_error_steps (project) | 1 step | 1 | tt, +10.5 mV | extracted |
+| pd_current, EN low (project) | 0.5 uA | 0.22 uA | ff_hot | extracted |
 | model_iout_tt, model on its null at 27 C (project) | 9.8 to 10.2 uA | 9.90 uA | tt | model |
-| supply_step_pct, 100 mV in 10 ns (stretch, project) | 10% | 93.6%, missed | ss_cold | extracted |
+| supply_step_pct, 100 mV in 10 ns after READY (project) | 10% | 6.1% | ss_cold | extracted |
+| supply_ripple_pct, 20 mV at 100 kHz and 1 MHz (project) | 2% | 0.68% | ss_cold | extracted |
+| supply_sensitivity, 100 Hz to 10 MHz, code held (stretch, project) | 100 %/V | 49.6 %/V | ss_cold | extracted |
+| settling_ff_lv, ff, 85 C, 1.62 V, 200 us ramp (project) | 80 us | 70.4 us | ff_hot | extracted |
+| ptat_line_pct, ptat_bias alone, 1.62 to 1.98 V (project) | 1% | 0.14% | ss_cold | schematic |
+| ptat_temp_ratio, ptat_bias alone, 85 C over -40 C (project) | at least 1.35 | 1.40 | ff_hot | schematic |
 
-The three stretch rows are missed. After a fast supply step the outputs move by up to 94% and are back within 0.1% in about 5 us, because VG is held against ground. The untrimmed accuracy is what the calibration is there to remove, and the residual offset exceeds its stretch bound in two samples at ss_cold, by 0.01 mV at most. The tempco over mismatch is met at tt; a separate run at ss_cold (`make tempco-mismatch`, commit 32fd316) found one sample of 30 at 128 ppm/C.
+One stretch row is missed: the untrimmed accuracy, which is what the calibration is there to remove. The trim DAC's own rows, from its analog configuration in the same run (extracted), are a step error of 0.25% (2%), a gate line that settles in 10.7 us at ss_cold (12 us) and moves 0.81 mV peak to peak over code steps (1.5 mV).
 
 ## Curves
 
@@ -92,7 +97,7 @@ Output current against supply with the output at both ends of its range, code 32
 
 ![SRC1 against supply](plots/iout_supply.png)
 
-Offset left after calibration over the 90 mismatch samples (cal bench, extracted) and over 20,000 draws of the model (`make yield`, seed 11). The transistors' residual is centred 0.25 mV above the model's at tt. The model's comparator has no systematic offset, and the transistors' was not traced further:
+Offset left after calibration over the 90 mismatch samples (cal bench, extracted) and over 20,000 draws of the model (`make yield`, seed 11). Both are centred within 0.08 mV of zero at every corner:
 
 ![Residual offset](plots/residual_offset.png)
 
@@ -108,29 +113,37 @@ The Verilog-A model against the chip at code 32 over temperature (model bench, c
 
 ![Model against the chip](plots/model_agreement.png)
 
-The curves are drawn by doc/plots/plots.tcl (`make plots`) from the run folders of `make test` and `make yield` of commit 257c67a.
+Change of SRC1 per volt of supply from 100 Hz to 10 MHz with code 32 held and the loop closed (supply_ac bench, extracted). The peak near the loop's unity-gain frequency is where neither the loop nor the VDD-referred output stage holds VG:
+
+![Supply sensitivity](plots/supply_sensitivity.png)
+
+Supply steps of 100 mV in 10 ns after READY, then 20 mV of ripple at 100 kHz and 1 MHz, at tt (supply_step bench, extracted). SRC1 moves by at most 5.2% and is back within 1% of its level before the steps 0.5 us after each step, and within 0.1% after 2.1 us:
+
+![Supply step](plots/supply_step.png)
+
+The curves are drawn by doc/plots/plots.tcl (`make plots`) from the run folders of `make test` and `make yield` of commit 7fb21a5.
 
 ## Calibration yield
 
-The model carries the calibration over many parts. With the amplifier's offset drawn at a sigma of 3.22 mV and the terms that calibration leaves (M1 against M2 with the tap ratios at 0.68%, each output's copy at 0.26%), all sigmas from the mismatch samples of the sign-off run, 20,000 draws give:
+The model carries the calibration over many parts. With the amplifier's offset drawn at a sigma of 2.62 mV and the terms that calibration leaves (M1 against M2 with the tap ratios at 0.61%, each output's copy at 0.25%), all sigmas from the mismatch samples of the sign-off run of commit 7fb21a5, 20,000 draws with seed 11 (`make yield`, model) give:
 
 | result | value |
 |---|---|
-| offset left after calibration | sigma 0.23 mV, worst 0.89 mV |
+| offset left after calibration | sigma 0.23 mV, worst 0.74 mV |
 | parts within 1.5 mV | 100% |
-| parts with all six outputs within 1.5% of the mean | 86.7% |
+| parts with all six outputs within 1.5% of the mean | 90.5% |
 
 ## Layout
 
 The core, the amplifier and the trim DAC are drawn in Magic and pass DRC (KLayout and Magic) and netgen LVS. The controller is placed and routed by the stock OpenROAD flow on sky130hd.
 
-Areas from `signoff run` of each block's analog configuration (extracted, `make test` of commit fc76e27):
+Areas from `signoff run` of each block's analog configuration (extracted, `make test` of commit 7fb21a5):
 
 | block | area |
 |---|---|
 | bg_core | 20501 um2 |
-| err_amp | 8734 um2 |
-| trim_dac | 9982 um2 |
+| err_amp | 42134 um2 |
+| trim_dac | 16934 um2 |
 
 ![bg_core](layout/bg_core.png)
 
