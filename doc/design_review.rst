@@ -175,7 +175,7 @@ Review of the work beyond the specification
 The signed-off design was run outside CI on held-out decks and at the eight crossings, and a
 reviewer worked the plan for supply rejection, offset drift and the two modes by hand. Findings
 22 to 27 below are that review's. Row C2 was found while the repairs were run. Figures come from
-``make test`` of commit 1ba530d on a clean clone (core, amplifier and DAC extracted) unless a row
+``make test`` of commit 7fb21a5 on a clean clone (core, amplifier and DAC extracted) unless a row
 says otherwise.
 
 .. list-table::
@@ -190,12 +190,12 @@ says otherwise.
    * - 22
      - 20 mV of supply ripple after READY moves every output by 13.5% (tt), 16.9% (ss, -40 C) and 10.9% (ff, 85 C) at 1 MHz, because the NMOS second stage with its Miller capacitor holds OUT, and with it VG, to ground above the loop's bandwidth
      - high
-     - The amplifier is folded and its output referred to VDD: a PMOS common source from VDD with an NMOS sink, the Miller capacitor on the PMOS mirror's output node, the PMOS input pair into degenerated NMOS folding sinks with lvt cascodes. Supply step 4.9 to 7.5% and ripple at most 1.10% at 1 MHz over the corners; VG follows 94.9 to 97.2% of the 1 MHz ripple. A 5 pF MIM capacitor from VCP to VDD (commit 85e2a89) makes VCP follow 97.9 to 98.6% of the 1 MHz ripple, more than VG, and the model bench walks the temperature one operating point at a time, so its block deck converges with the capacitor in place (doc/failures/model-bench-vcp-capacitor.md). Details in doc/folded-amplifier.md.
+     - The amplifier is folded and its output referred to VDD: a PMOS common source from VDD with an NMOS sink, the Miller capacitor on the PMOS mirror's output node, the PMOS input pair into degenerated NMOS folding sinks with lvt cascodes. A 5 pF MIM capacitor from VCP to VDD (commit 85e2a89) makes VCP follow the supply as VG does. Supply step 4.2 to 6.1% and ripple at most 0.68% at 1 MHz over the corners; VG follows 96.8 to 97.6% and VCP 98.0 to 98.7% of the 1 MHz ripple, and the model bench walks the temperature one operating point at a time, so its block deck converges with the capacitor in place (doc/failures/model-bench-vcp-capacitor.md). Details in doc/folded-amplifier.md.
      - project rows supply_step_pct (binding) and supply_ripple_pct; supply_sensitivity (stretch, datasheet curve)
    * - 23
      - ff, 85 C, 1.62 V, low resistors, 200 us ramp: settling 80.5 us against 80, because the core took 18 us from EN to CORE_OK while the first amplifier slewed VG down (whole bench, signoff sim of bbe55a9 at that crossing, core, amplifier and DAC extracted)
      - high
-     - The folded amplifier starts the core faster there, so no time had to come from the controller's waits. settling_ff_lv 69.2 us; the locked settling row 74.8 us at ss_cold.
+     - The folded amplifier starts the core faster there, so no time had to come from the controller's waits. settling_ff_lv 70.4 us; the locked settling row 71.7 us at ss_cold.
      - project row settling_ff_lv
    * - 24
      - RANGE rising during the second search moves the held VG by about 34 mV and mis-trims the part
@@ -215,10 +215,10 @@ says otherwise.
    * - 27
      - CI takes 1916 s before any new row
      - medium
-     - The transient benches use KLU, the calibration runs keep ngspice's trtol of 7, the start-up bench takes longer steps with a smaller chgtol and vg_droop rides in the whole bench; the ripple rides in the supply-step runs. make test took 1343 s on a clean clone. Details in doc/run_cost.md.
+     - The calibration runs keep ngspice's trtol of 7, the start-up bench takes longer steps with a smaller chgtol and KLU, and vg_droop rides in the whole bench; the ripple rides in the supply-step runs. KLU was taken out of the chip benches again after it stopped seven crossing runs on a time step. make test took 1635 s on a clean clone with every new row. Details in doc/run_cost.md.
      - README (make test wall time, CPU seconds a bench)
    * - C2
      - With the truly PTAT tail the trim's weight fell by a sixth from -40 to 85 C, and tempco over mismatch at tt reached 157 ppm/C: the DAC's units (L=20) were mirrored from diodes at L=5, and in weak inversion that ratio moves with temperature; the old bias's shallow law had hidden it
      - high
-     - A bank of the units' own geometry (45 of W=2 L=20, MR at W=1, commit 5b479aa) gave -0.009 mV a code on the drift bench (was -0.109), but its gate node charged so slowly after VG came up that 17 of 30 samples at ss, -40 C calibrated to the wrong code (up to 8.85 mV). An lvt follower now drives the gate line from the bank's drain node, with 4 pF on that node (commit 975a064): NG settles within 10.7 us of VG at ss, -40 C (the old DAC 10.0 us), every sample over 30 at each corner calibrates to 0.45 mV or less, and the tempco over mismatch at tt is 50.6 to 108.4 ppm/C (extracted, `signoff sim`). Details in doc/failures.
+     - A bank of the units' own geometry (45 of W=2 L=20, MR at W=1, commit 5b479aa) gave -0.009 mV a code on the drift bench (was -0.109), but its gate node charged so slowly after VG came up that 17 of 30 samples at ss, -40 C calibrated to the wrong code (up to 8.85 mV). An lvt follower now drives the gate line from the bank's drain node, with 4 pF on that node (commit 975a064): NG settles within 10.7 us of VG at ss, -40 C (the old DAC 10.0 us), every sample over 30 at each corner calibrates to 0.45 mV or less, and the tempco over mismatch at tt is 51.9 to 113.7 ppm/C (extracted, the sign-off run). Details in doc/failures.
      - project rows tempco_mismatch, offset_residual; trim_dac rows dac_gate_settle and dac_gate_swing; ``make drift``
