@@ -48,7 +48,7 @@ Rows and benches: release is startup_release_window (release bench); the release
 
 ## What the crossings found
 
-- The start-up released at 90.87% of nominal at fs, -40 C, 1.62 V, over the 90% bound of the release window, in the first run of this sweep (commit 4c8b381). The reference units of the release comparator were resized (doc/failures, "Start-up release above 90% at fs, -40 C, 1.62 V"), and the release now spans 57.0% to 86.4% over the corners and crossings. The case stays as the startup_release_ff_cold row, which this sweep runs at every crossing.
+- The start-up released at 90.87% of nominal at fs, -40 C, 1.62 V, over the 90% bound of the release window, in the first run of this sweep (commit 4c8b381). The reference units of the release comparator were resized (doc/failures, "Start-up release above 90% at fs, -40 C, 1.62 V"), and the release now spans 59.1% to 84.2% over the corners and crossings (this run and the sign-off run of 7fb21a5). The case stays as the startup_release_ff_cold row, which this sweep runs at every crossing.
 - The forced-offset runs end one code from the closed loop's best code at four of the 16 points (ss_cold_hv, ff_cold_lv and ss_cold_rlow at +10.5 mV, ff_hot_rhigh at -10.5 mV), within the row's one step. The largest residual is 0.70 mV at ss_cold_rlow, +10.5 mV.
 - In the first run with the whole and supply_step benches (commit 7c31849), 5 of the 16 cal_offset runs and 2 of the 8 supply_step runs stopped on "Timestep too small" with KLU. The chip benches went back to ngspice's default solver (doc/failures, "Chip benches stopped on a time step with KLU"), and every run above finished.
 - The longest settling at any crossing is 72.8 us (ss_hot_lv, 200 us ramp), and the worst output after calibration 15.4% (ss_cold_rlow), within the 25% of function_corners. The supply step moves the outputs by at most 6.0% and the ripple by at most 0.75%.
