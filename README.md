@@ -99,17 +99,15 @@ The four faults are caught: miller_cap_small by phase_margin_schematic (11.7 deg
 
 A run with every block from its schematic (`signoff sim signoff/watrim.toml --schematic`, every bench) was last made at commit 32fd316, before the controller's searches changed, and met every locked row, offset_residual_stretch included (0.67 mV).
 
-**Tempco over mismatch at three corners.** `make tempco-mismatch` ran the tempco bench over the 30 mismatch samples at tt, ss_cold and ff_hot, extracted as in the sign-off run, at commit 32fd316, before the controller's searches changed (1892 s on 8 cores). Against 120 ppm/C:
+**Tempco over mismatch at three corners.** `make tempco-mismatch` ran the tempco bench over the 30 mismatch samples at tt, ss_cold and ff_hot on commit 7fb21a5, extracted as in the sign-off run (`signoff sim signoff/watrim.toml tempco --corner tt,ss_cold,ff_hot --samples 30 -j 4`, 51 minutes beside another run). Against 120 ppm/C:
 
 | corner | least | greatest | over 120 ppm/C | same sample, largest difference at 27 C | points run again over 100 us |
 |---|---|---|---|---|---|
-| tt | 54.6 ppm/C | 101.4 ppm/C, sample 10 | none | 0.00005% | none |
-| ss_cold | 57.1 ppm/C | 128.3 ppm/C, sample 10, missed | sample 10 (the next is 115.4, sample 22) | 0.0001% | 206 of 420, in 15 samples |
-| ff_hot | 57.3 ppm/C | 108.3 ppm/C, sample 25 | none | 0.00004% | none |
+| tt | 51.9 ppm/C | 113.7 ppm/C, sample 21 | none | 0.00014% | none |
+| ss_cold | 49.3 ppm/C | 111.6 ppm/C, sample 21 | none | 0.00015% | none |
+| ff_hot | 49.5 ppm/C | 117.5 ppm/C, sample 21 | none | 0.00013% | none |
 
-The miss at ss_cold is recorded here and in doc/failures with its cause (the amplifier's offset less the held trim drifts per sample) and the attempts at it. The sign-off run keeps the tempco_mismatch row at tt, where it is met, so nothing in that run fails on it and signoff/pending, which lists the sign-off run's open items, does not carry it. The tt column of the sign-off run of 257c67a gives the same 101.4 ppm/C for sample 10.
-
-With the folded amplifier the tempco bench was run over the 30 samples at ss_cold and at tt with `signoff sim` while designing (core, amplifier and DAC extracted, before the benches moved to KLU): 63.8 to 120.8 ppm/C at ss_cold over 29 samples, sample 9 over the limit and sample 28 stopped by a time-step error, and 54.2 to 105.9 ppm/C at tt. The miss is listed in signoff/pending (tempco_mismatch_corners). `make tempco-mismatch` was not run on the final commit.
+Every sample is within the limit at every corner. Sample 21 is the worst at all three, and the next worst is 87 to 95 ppm/C, so the margin rests on that one sample (2.5 ppm/C at ff_hot). The sign-off run judges tempco_mismatch at tt only. Before the DAC's bank took the units' geometry and the PTAT bias was repaired, the same command found 128.3 ppm/C at ss_cold (sample 10, commit 32fd316, first amplifier), and the folded amplifier alone 120.8 ppm/C (sample 9, `signoff sim`); the causes and attempts are in doc/failures ("Tempco over mismatch: one sample of 30 over the limit at ss, -40 C" and "Trim DAC mirror between different channel lengths").
 
 ## Supply rejection
 
