@@ -14,18 +14,7 @@ voutb outb 0 {vfold}
 vcm cmpmode 0 pwl(0 0 11u 0 11.01u {vdd} 40u {vdd} 40.01u 0 44u 0 44.01u {vdd})
 vcode code 0 pwl(0 32 12u 32 12.01u 16 16u 16 16.01u 24 20u 24 20.01u 20 24u 20 24.01u 22
 + 28u 22 28.01u 21 32u 21 32.01u 8 36u 8 36.01u 40 40u 40 40.01u 21)
-bd0 d0 0 v = {vdd}*(floor((v(code) + 0.5)/1) - 2*floor((v(code) + 0.5)/2))
-bd1 d1 0 v = {vdd}*(floor((v(code) + 0.5)/2) - 2*floor((v(code) + 0.5)/4))
-bd2 d2 0 v = {vdd}*(floor((v(code) + 0.5)/4) - 2*floor((v(code) + 0.5)/8))
-bd3 d3 0 v = {vdd}*(floor((v(code) + 0.5)/8) - 2*floor((v(code) + 0.5)/16))
-bd4 d4 0 v = {vdd}*(floor((v(code) + 0.5)/16) - 2*floor((v(code) + 0.5)/32))
-bd5 d5 0 v = {vdd}*(floor((v(code) + 0.5)/32) - 2*floor((v(code) + 0.5)/64))
-bd0b d0_b 0 v = {vdd} - v(d0)
-bd1b d1_b 0 v = {vdd} - v(d1)
-bd2b d2_b 0 v = {vdd} - v(d2)
-bd3b d3_b 0 v = {vdd} - v(d3)
-bd4b d4_b 0 v = {vdd} - v(d4)
-bd5b d5_b 0 v = {vdd} - v(d5)
+.include dac_code.spice
 
 * DEVICE UNDER TEST
 xdac vdd 0 vg vcp d0 d1 d2 d3 d4 d5 d0_b d1_b d2_b d3_b d4_b d5_b outa outb cmpmode trim_dac
