@@ -80,18 +80,6 @@ set derived [list \
     "let vina = v(ina)" "let isrc = i(vsrc1)" "let isnk = -i(vsnk1)" \
     "let r1 = (0.72 - 0.667)/(-i(vr1))" "let r2 = 0.72/(-i(vr2))"]
 
-# Every node voltage of an analysis's last point, as node sets for the next deck.
-proc nodesets_in {path} {
-    lassign [read_table $path] names rows
-    set nodesets {}
-    foreach node [lrange $names 1 end] volts [lrange [lindex $rows end] 1 end] {
-        if {[string first "#" $node] < 0} {
-            lappend nodesets ".nodeset v($node)=$volts"
-        }
-    }
-    return $nodesets
-}
-
 # TEMPERATURE WALKS
 # One operating point a process, each from every node of the last. In the compatibility mode
 # that signoff sets (hsa), ngspice solves each point of a dc sweep from scratch, and at ss_cold

@@ -3,8 +3,8 @@
 * same devices in the same order, so a seed draws the same mismatch in each.
 
 * CONTROLS
-vio vio 0 pwl(0 0 {tramp} {vdd})
-ven ensrc 0 pwl(0 0 {tramp} 0 {tramp+2n} {vdd})
+vio vio 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+ven ensrc 0 dc {vdd} pwl(0 0 {tramp} 0 {tramp+2n} {vdd})
 xenbuf ensrc 0 0 vio vio en sky130_fd_sc_hd__buf_2
 vclk clksrc 0 pulse(0 {vdd*clkon} 0.5u 2n 2n 0.498u 1u)
 xclkbuf clksrc 0 0 vio vio clk sky130_fd_sc_hd__buf_2
