@@ -65,27 +65,56 @@ set env(SIGNOFF_DIR) $scratch
 # KNOWN ANSWERS
 test tempco-1.1 {linear current, box method} -body {
     run_box {temp-sweep i(vsrc1)} [sweep {{linear $t}}]
-} -result {0 {tempco_ppm 80.000 tempco_out1_ppm 80.000} {}}
+} -result {0 {tempco_ppm 80.000 peak_temp_c -40.000 tempco_out1_ppm 80.000} {}}
 
 test tempco-1.2 {sunk current with negative sign reads as its magnitude} -body {
     run_box {temp-sweep i(vsnk1)} [sweep {{linear $t -1.0}}]
-} -result {0 {tempco_ppm 80.000 tempco_out1_ppm 80.000} {}}
+} -result {0 {tempco_ppm 80.000 peak_temp_c -40.000 tempco_out1_ppm 80.000} {}}
 
 test tempco-1.3 {curvature: the box spans the maximum, not the end points} -body {
     run_box {temp-sweep i(vsrc1)} {{-40 10e-6} {22.5 10.1e-6} {85 10e-6}}
-} -result {0 {tempco_ppm 79.734 tempco_out1_ppm 79.734} {}}
+} -result {0 {tempco_ppm 79.734 peak_temp_c 22.500 tempco_out1_ppm 79.734} {}}
 
 test tempco-1.4 {descending temperature sweep} -body {
     run_box {temp-sweep i(vsrc1)} [sweep {{linear $t}} {85 60 35 10 -15 -40}]
-} -result {0 {tempco_ppm 80.000 tempco_out1_ppm 80.000} {}}
+} -result {0 {tempco_ppm 80.000 peak_temp_c -40.000 tempco_out1_ppm 80.000} {}}
 
 test tempco-1.5 {worst output is the second} -body {
     run_box {temp-sweep i(vsrc1) i(vsrc2)} [sweep {{expr {10.025e-6 - 0.05e-6 * ($t + 40) / 125.0}} {linear $t}}]
-} -result {0 {tempco_ppm 80.000 tempco_out1_ppm 40.000 tempco_out2_ppm 80.000} {}}
+} -result {0 {tempco_ppm 80.000 peak_temp_c -40.000 tempco_out1_ppm 40.000 tempco_out2_ppm 80.000} {}}
 
 test tempco-1.6 {worst output is the first} -body {
     run_box {temp-sweep i(vsrc1) i(vsrc2)} [sweep {{linear $t} {expr {10.025e-6 - 0.05e-6 * ($t + 40) / 125.0}}}]
-} -result {0 {tempco_ppm 80.000 tempco_out1_ppm 80.000 tempco_out2_ppm 40.000} {}}
+} -result {0 {tempco_ppm 80.000 peak_temp_c -40.000 tempco_out1_ppm 80.000 tempco_out2_ppm 40.000} {}}
+
+# PEAK TEMPERATURE
+# Parabola 10 uA - 2e-12 A/C2 (T - 30)^2, sampled unevenly: its vertex is 30 C exactly.
+proc bowl {temperature {centre 30.0} {scale 1.0}} {
+    expr {$scale * (10e-6 - 2e-12 * ($temperature - $centre) ** 2)}
+}
+set uneven {-40 -30 -20 -10 0 10 20 27 35 45 55 65 75 85}
+
+test tempco-3.1 {peak between points, uneven spacing} -body {
+    dict get [lindex [run_box {temperature i(vsrc1)} [sweep {{bowl $t}} $uneven]] 1] peak_temp_c
+} -result 30.000
+
+test tempco-3.2 {peak of a sunk current, rows out of order} -body {
+    dict get [lindex [run_box {temperature i(vsnk1)} [sweep {{bowl $t 22.5 -1.0}} [lreverse $uneven]]] 1] peak_temp_c
+} -result 22.500
+
+test tempco-3.3 {rising current peaks at the hot end} -body {
+    dict get [lindex [run_box {temperature i(vsrc1)} [sweep {{expr {20.1e-6 - [linear $t]}}}]] 1] peak_temp_c
+} -result 85.000
+
+test tempco-3.4 {peak of the worst output, worst second} -body {
+    dict get [lindex [run_box {temperature i(vsrc1) i(vsrc2)} \
+        [sweep {{bowl $t 60.0 1.0} {expr {[bowl $t 0.0] * 1.0 - 2e-12 * ($t) ** 2}}} $uneven]] 1] peak_temp_c
+} -result 0.000
+
+test tempco-3.5 {peak of the worst output, worst first} -body {
+    dict get [lindex [run_box {temperature i(vsrc1) i(vsrc2)} \
+        [sweep {{expr {[bowl $t 0.0] * 1.0 - 2e-12 * ($t) ** 2}} {bowl $t 60.0 1.0}} $uneven]] 1] peak_temp_c
+} -result 0.000
 
 # UNUSABLE INPUT
 test tempco-2.1 {missing file} -body {
