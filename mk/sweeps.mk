@@ -13,3 +13,18 @@ tempco-mismatch: all
 	@mkdir -p build/sweeps
 	signoff sim signoff/watrim.toml tempco --corner tt,ss_cold,ff_hot --samples 30 \
 	  --out build/sweeps/tempco_mismatch | tee build/sweeps/tempco_mismatch.log
+
+# Tempco of one mismatch sample with one device group's mismatch left on at a time. GROUPS
+# picks some of the groups named in benches/tempco_groups.tcl; empty runs them all, one by one.
+GROUPS_CORNER ?= ff_hot
+GROUPS_SAMPLE ?= 21
+GROUPS        ?=
+
+.PHONY: tempco-groups
+
+tempco-groups: all
+	@mkdir -p build/sweeps
+	signoff sim signoff/watrim.toml tempco --corner $(GROUPS_CORNER) --samples 0 --out build/sweeps/tempco_groups_run
+	tclsh benches/tempco_groups.tcl build/sweeps/tempco_groups_run/spec/tempco/$(GROUPS_CORNER) $(GROUPS_SAMPLE) \
+	  build/sweeps/tempco_groups $(GROUPS)
+	cat build/sweeps/tempco_groups/groups.txt
