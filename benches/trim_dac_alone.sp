@@ -1,13 +1,13 @@
-* trim_dac alone: code steps of the differential output current, and the half-step unit of compare mode
+* trim_dac alone: code steps of the differential output current, and the half-step unit taken off in compare mode
 
 * SUPPLY AND BIAS
 * VG and VCP keep their distance below VDD from the calibrated chip at tt (VG 0.542 V,
-* VCP 0.970 V at 1.8 V). OUTA and OUTB sit at the amplifier's fold nodes.
+* VCP 0.970 V at 1.8 V). OUTA and OUTB sit at the corner's fold-node level.
 vdd vdd 0 {vdd}
 vvg vg 0 {vdd - 1.258}
 vvcp vcp 0 {vdd - 0.830}
-vouta outa 0 0.25
-voutb outb 0 0.25
+vouta outa 0 {vfold}
+voutb outb 0 {vfold}
 bcmp cmpmode 0 v = {vdd}*v(compare)
 vcompare compare 0 0
 
@@ -26,8 +26,9 @@ dc vcode 0 63 1 vcompare 0 1 1
 
 * FIGURES
 * The differential current into the block moves by two units per code. Every step is
-* compared with the mean step over the whole scan, in both modes. In compare mode one
-* more unit on OUTB must put every code half a step below its normal-mode value.
+* compared with the mean step over the whole scan, in both modes. The half-step unit sinks
+* from OUTA in normal mode only, so every code in compare mode must sit half a step below
+* its normal-mode value.
 let idiff_all = i(vouta) - i(voutb)
 let idiff = idiff_all[0,63]
 let idiff_cmp = idiff_all[64,127]
@@ -45,9 +46,12 @@ if half_step_error_pct > step_error_pct
   let step_error_pct = half_step_error_pct
 end
 let unit_na = 1e9*abs(mean_step)/2
+* Normal-mode balance at code 31 in units, zero where the null lies on that code
+let code31_units = idiff[31]/(mean_step/2)
 let outa_code0_na = 1e9*i(vouta)[0]
 let outa_code63_na = 1e9*i(vouta)[63]
-print step_error_normal_pct step_error_cmp_pct half_step_error_pct step_error_pct unit_na outa_code0_na outa_code63_na
+print step_error_normal_pct step_error_cmp_pct half_step_error_pct step_error_pct unit_na code31_units
+print outa_code0_na outa_code63_na
 quit
 .endc
 .end

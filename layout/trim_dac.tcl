@@ -46,6 +46,7 @@ tech unlock *
 set unit   {w 2 l 20 nf 1 guard 0 topc 1 botc 0}
 set sw_top {w 1 l 0.5 nf 1 guard 0 topc 1 botc 0}
 set sw_bot {w 1 l 0.5 nf 1 guard 0 topc 0 botc 1}
+set inv_p  {w 1 l 0.5 nf 1 guard 1 topc 1 botc 0}
 set mirror {w 1 l 8 nf 1 guard 1 topc 0 botc 1}
 set copy   {w 0.7 l 8 nf 1 guard 1 topc 0 botc 1}
 set casc   {w 5 l 1 nf 1 guard 1 topc 0 botc 1}
@@ -155,18 +156,39 @@ for {set k 0} {$k < 6} {incr k} {
 }
 
 # HALF-STEP SWITCH
-# MSH takes the B place of a seventh row and has no partner. Both output spines reach this
-# row, and a bare via pad on OUTA mirrors the MSH drain via.
+# MSH takes the B place of a seventh row and has no partner. Its left strip goes to the bare
+# OUTA pad in the A place and its right strip to the TH track. The OUTB spine passes over the
+# row without a via.
 set y [row_y 6]
 set x [lindex $track_x 6]
 place MSH sky130_fd_pr__nfet_01v8 $sw_top $xb [expr {$y + 0.155}]
-rect m1 [expr {$xb - 0.51}] [expr {$y - 1.06}] [expr {$xb - 0.28}] [expr {$y - 0.4}]
-rect m1 [expr {$xb - 0.51}] [expr {$y - 1.06}] [expr {$x + 0.18}] [expr {$y - 0.66}]
-via1 $x [expr {$y - 0.86}]
-rect m2 [expr {$x - 0.2}] [expr {$y - 1.06}] [expr {$x + 0.2}] [expr {$half_y + 0.2}]
 via1 [expr {$xa - 0.395}] $y
-via1 [expr {$xb + 0.395}] $y
-rect m1 -29.5 [expr {$y + 0.66}] [expr {$xb + 0.23}] [expr {$y + 0.89}]
+rect m1 [expr {$xa - 0.575}] [expr {$y - 0.2}] [expr {$xb - 0.28}] [expr {$y + 0.2}]
+rect m1 [expr {$xb + 0.28}] [expr {$y - 0.2}] [expr {$x + 0.18}] [expr {$y + 0.2}]
+via1 $x $y
+rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$half_y + 0.2}]
+
+# MSH gate up the left edge of its row to the inverter's output strip
+set yi [row_y 7]
+rect m1 [expr {$xb - 0.51}] [expr {$y + 0.66}] [expr {$xb + 0.23}] [expr {$y + 0.89}]
+rect m1 [expr {$xb - 0.51}] [expr {$y + 0.66}] [expr {$xb - 0.28}] [expr {$yi - 0.4}]
+
+# CMPMODE INVERTER
+# MINVN sits above MSH and MINVP, in its own ring, to the left. MINVN's source reaches the
+# column's left tap in li, because the unit drain jumpers cross that tap in m1.
+set xi [expr {$xb - 3.0}]
+place MINVN sky130_fd_pr__nfet_01v8 $sw_top $xb [expr {$yi + 0.155}]
+place MINVP sky130_fd_pr__pfet_01v8 $inv_p $xi [expr {$yi + 0.155}]
+rect m1 -29.5 [expr {$yi + 0.66}] [expr {$xb + 0.23}] [expr {$yi + 0.91}]
+rect m1 [expr {$xi + 0.28}] [expr {$yi - 0.2}] [expr {$xb - 0.28}] [expr {$yi + 0.2}]
+rect li [expr {$xb + 0.31}] [expr {$yi - 0.2}] -10.78 [expr {$yi + 0.2}]
+
+# MINVP source and ring to VDD, down the left edge to the VDD rail
+rect li [expr {$xi - 0.95}] [expr {$yi - 0.2}] [expr {$xi - 0.31}] [expr {$yi + 0.2}]
+via1 [expr {$xi - 0.395}] $yi
+rect m2 -29.15 [expr {$yi - 0.2}] [expr {$xi - 0.395}] [expr {$yi + 0.2}]
+rect m2 -29.15 -8.98 -28.75 [expr {$yi + 0.2}]
+via1 -28.95 -8.8
 
 # PMOS COPIES
 # Cascodes sit in one row and mirrors in the row below. The A and B copies are mirrored about
@@ -315,7 +337,7 @@ for {set k 0} {$k < 6} {incr k} {
 }
 pin OUTA m2 [expr {$xa - 0.595}] [expr {$out_top - 0.4}] [expr {$xa - 0.195}] $out_top
 pin OUTB m2 [expr {$xb + 0.195}] [expr {$out_top - 0.4}] [expr {$xb + 0.595}] $out_top
-pin CMPMODE m1 -29.5 [expr {[row_y 6] + 0.66}] -29.2 [expr {[row_y 6] + 0.89}]
+pin CMPMODE m1 -29.5 [expr {[row_y 7] + 0.66}] -29.2 [expr {[row_y 7] + 0.91}]
 
 pin NG m2 -0.2 $last_y 0.2 [expr {$last_y + 0.4}] 0
 pin ND m2 [expr {$nd_x - 0.15}] $last_y [expr {$nd_x + 0.15}] [expr {$last_y + 0.4}] 0
@@ -326,6 +348,7 @@ for {set k 0} {$k < 6} {incr k} {
 }
 set x [lindex $track_x 6]
 pin TH m2 [expr {$x - 0.2}] [expr {$half_y - 0.2}] [expr {$x + 0.2}] [expr {$half_y + 0.2}] 0
+pin CMPMODE_B m1 [expr {$xb - 0.51}] [expr {[row_y 6] + 1.2}] [expr {$xb - 0.28}] [expr {[row_y 6] + 1.5}] 0
 
 # WRITE
 select top cell

@@ -249,9 +249,9 @@ C {lab_pin.sym} 280 1660 0 0 {name=l98 lab=D5_B}
 C {lab_pin.sym} 320 1690 0 1 {name=l99 lab=T5}
 C {lab_pin.sym} 320 1660 0 1 {name=l100 lab=VSS}
 T {switch, L=0.5 for low leakage} 340 1700 0 0 0.2 0.2 {}
-T {HALF-STEP SHIFT IN COMPARE MODE} 300 1880 0 0 0.3 0.3 {}
-T {One more unit on OUTB while the amplifier compares, so every trial sits half a step below its code} 300 1910 0 0 0.2 0.2 {}
-T {and the search ends on the code nearest the null rather than the one below it} 300 1930 0 0 0.2 0.2 {}
+T {HALF-STEP UNIT} 300 1880 0 0 0.3 0.3 {}
+T {One more unit on OUTA outside compare mode puts the zero-offset null on code 31 (span -62 to +64 units).} 300 1910 0 0 0.2 0.2 {}
+T {Taking it off while the amplifier compares leaves every trial half a step below its code, so the search ends on the nearest code.} 300 1930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 2000 0 0 {name=MUH W=2 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -265,11 +265,28 @@ C {sky130_fd_pr/nfet_01v8.sym} 860 2000 0 0 {name=MSH W=1 L=0.5 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 880 1970 0 1 {name=l204 lab=OUTB}
-C {lab_pin.sym} 840 2000 0 0 {name=l205 lab=CMPMODE}
+C {lab_pin.sym} 880 1970 0 1 {name=l204 lab=OUTA}
+C {lab_pin.sym} 840 2000 0 0 {name=l205 lab=CMPMODE_B}
 C {lab_pin.sym} 880 2030 0 1 {name=l206 lab=TH}
 C {lab_pin.sym} 880 2000 0 1 {name=l207 lab=VSS}
 T {switch, L=0.5 for low leakage} 900 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1420 2000 0 0 {name=MINVP W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1440 1970 0 1 {name=l208 lab=VDD}
+C {lab_pin.sym} 1400 2000 0 0 {name=l209 lab=CMPMODE}
+C {lab_pin.sym} 1440 2030 0 1 {name=l210 lab=CMPMODE_B}
+C {lab_pin.sym} 1440 2000 0 1 {name=l211 lab=VDD}
+T {local inverter: the ports keep CMPMODE only} 1460 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1980 2000 0 0 {name=MINVN W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2000 1970 0 1 {name=l212 lab=CMPMODE_B}
+C {lab_pin.sym} 1960 2000 0 0 {name=l213 lab=CMPMODE}
+C {lab_pin.sym} 2000 2030 0 1 {name=l214 lab=VSS}
+C {lab_pin.sym} 2000 2000 0 1 {name=l215 lab=VSS}
 T {GATE LINE BUFFER} 300 2200 0 0 0.3 0.3 {}
 T {MF drives the gates of the bank and the units from the bank's drain node ND. MCD is ten devices of the units' geometry at the ends of the unit column.} 300 2230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 2320 0 0 {name=MF W=40 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
