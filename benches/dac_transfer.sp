@@ -13,9 +13,9 @@ let offset = 1000*(v(inp) - v(inm))
 let servo = 1000*abs(v(out) - v(vg))
 
 * FIGURES
-* Spans are magnitudes from the mid-point of codes 31 and 32. dac_set_bit_sign is +1 when a set
-* bit raises the trip point of INP - INM.
-let mid = (offset[31] + offset[32])/2
+* Spans are magnitudes from code 31, where the steered units and the half-step unit balance.
+* dac_set_bit_sign is +1 when a set bit raises the trip point of INP - INM.
+let mid = offset[31]
 let direction = 1
 if offset[63] < offset[0]
   let direction = -1
