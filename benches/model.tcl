@@ -197,7 +197,8 @@ set line_output [expr {$slope / $level}]
 
 # TRIM
 # The DAC's transfer bench as it stands, with the scan written out: a straight line through the
-# offsets at every code gives the step, and the middle of codes 31 and 32 the amplifier's own offset.
+# offsets at every code gives the step, and code 31, where the DAC balances with its half-step
+# unit on, the amplifier's own offset.
 set dac [slurp benches/dac_transfer.sp]
 set anchor "print offset\n"
 if {[string first $anchor $dac] < 0} {
@@ -217,11 +218,11 @@ if {[llength $offsets] != 64} {
 set rows {}
 set index 0
 foreach offset $offsets {
-    lappend rows [list $offset 1.0 [expr {$index - 31.5}]]
+    lappend rows [list $offset 1.0 [expr {$index - 31}]]
     incr index
 }
 lassign [fit $rows "trim"] line_mid trim_step_mv
-set vos_mv [expr {([lindex $offsets 31] + [lindex $offsets 32]) / 2.0}]
+set vos_mv [lindex $offsets 31]
 
 # CHIP
 # Code 32 held, clock stopped, one power-up at each temperature as the tempco bench does.

@@ -29,8 +29,8 @@ module watrim_model(vdd, vss, en, d0, d1, d2, d3, d4, d5, cmpmode, vos, iheld, s
   // TRIM
   parameter real trim_step = 0.78e-3 from (0:inf);  // input-referred step at tnom_c with step_current on VG
   parameter real step_current = 10e-6 from (0:inf);
-  parameter real trim_mid = 31.5;            // code where the trim crosses zero
-  parameter real cmp_step_share = 0.5;       // extra unit during comparisons, in steps
+  parameter real trim_mid = 31.5;            // code where the steered units balance
+  parameter real half_step_share = 0.5;      // extra unit outside compare mode, in steps
   parameter real cmp_resolution = 20e-6 from (0:inf);  // comparator input for a full swing
 
   // OUTPUTS
@@ -80,9 +80,11 @@ module watrim_model(vdd, vss, en, d0, d1, d2, d3, d4, d5, cmpmode, vos, iheld, s
     // The DAC's unit is a copy of the current held on VG (iheld, in uA), and the pair's gm goes
     // as 1/R of the PTAT tail, so the step scales with both. The loop holds INB - INA at the
     // amplifier's offset plus the trim; a tap ratio error shifts the B tap by its share of VEB.
+    // The half-step unit is on in normal mode, so a zero offset nulls on code trim_mid - half_step_share,
+    // and each comparison, with the unit off, sits half a step below the loop at its code.
     step = trim_step * (1e-6 * V(iheld, vss) / step_current) * r_scale;
-    offset_net = V(vos, vss) + step * (code - trim_mid) - tap_error * tap * veb1;
-    offset_cmp = V(vos, vss) + step * (code - trim_mid - cmp_step_share * cmp_on);
+    offset_net = V(vos, vss) + step * (code - trim_mid + half_step_share) - tap_error * tap * veb1;
+    offset_cmp = V(vos, vss) + step * (code - trim_mid + half_step_share * (1.0 - cmp_on));
 
     // BRANCH CURRENT
     // I = (dVBE + Voff/k) / R1 + (VEB1 + Voff/k) / R2, through M2
