@@ -16,7 +16,7 @@ C {iopin.sym} -400 -140 0 0 {name=p9 lab=SRC4}
 C {iopin.sym} -400 -120 0 0 {name=p10 lab=SNK1}
 C {iopin.sym} -400 -100 0 0 {name=p11 lab=SNK2}
 T {SOURCES} -60 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MSRC1 L=8 W=50 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MSRC1 L=8 W=50.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -24,7 +24,7 @@ C {lab_pin.sym} 20 -230 0 1 {name=l12 lab=VDD}
 C {lab_pin.sym} -20 -200 0 0 {name=l13 lab=VG}
 C {lab_pin.sym} 20 -170 0 1 {name=l14 lab=a1}
 C {lab_pin.sym} 20 -200 0 1 {name=l15 lab=VDD}
-T {400 um2 like M1, overdrive 0.2 V} 160 -225 0 0 0.2 0.2 {}
+T {404 um2, overdrive 0.2 V, 1% wider than M2 to remove the core's own -1% at tt} 160 -225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MSCAS1 L=1 W=100 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -35,7 +35,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l18 lab=SRC1}
 C {lab_pin.sym} 20 0 0 1 {name=l19 lab=VDD}
 T {wide lvt near weak inversion,
 saturated from a VSD of 0.15 V} 160 -25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=MSRC2 L=8 W=50 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=MSRC2 L=8 W=50.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 480 0 0 0 {name=l25 lab=VCP}
 C {lab_pin.sym} 520 30 0 1 {name=l26 lab=SRC2}
 C {lab_pin.sym} 520 0 0 1 {name=l27 lab=VDD}
 T {as MSCAS1} 660 -25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=MSRC3 L=8 W=50 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=MSRC3 L=8 W=50.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 980 0 0 0 {name=l33 lab=VCP}
 C {lab_pin.sym} 1020 30 0 1 {name=l34 lab=SRC3}
 C {lab_pin.sym} 1020 0 0 1 {name=l35 lab=VDD}
 T {as MSCAS1} 1160 -25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -200 0 0 {name=MSRC4 L=8 W=50 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -200 0 0 {name=MSRC4 L=8 W=50.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 1520 30 0 1 {name=l42 lab=SRC4}
 C {lab_pin.sym} 1520 0 0 1 {name=l43 lab=VDD}
 T {as MSCAS1} 1660 -25 0 0 0.2 0.2 {}
 T {SINK REFERENCE} 1940 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -200 0 0 {name=MREF L=8 W=50 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -200 0 0 {name=MREF L=8 W=50.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
