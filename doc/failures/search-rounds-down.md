@@ -4,6 +4,8 @@ With the comparator deciding at the loop's own null, a successive-approximation 
 
 Fix: the trim DAC has one more unit sink (MUH) with its own switch (MSH), which adds one unit on OUTB while CMPMODE is high. Every trial then sits half a step below its code, so the search ends on the code nearest the null. The unit is off in closed loop, so it costs no trim range.
 
+The unit was later moved to OUTA, on in normal mode and off in compare mode, which keeps the half-step shift of the trials and puts the zero-offset null on a code (note "Calibrated output off centre at tt").
+
 | case (cal_offset bench, schematic) | before | after |
 |---|---|---|
 | tt, +10.5 mV | code 44, -0.80 mV | code 45, +0.13 mV |
