@@ -30,18 +30,20 @@ set offsets {
 # clock rises at every odd half microsecond and falls at every whole one, and between windows it
 # keeps its level.
 set cases {}
+# With EN rising at 2 us, the first search runs from 12.5 to 32.5 us, the second from 39.5 to
+# 55.5 us, and READY rises at 56.5 us. The drops and stops below land mid-search.
 for {set code 0} {$code < 64} {incr code} {
     lappend cases [dict create name code$code vos [lindex $offsets $code] enable {2.0} \
-        clock {{0 100}} length 100 expect {ready 1}]
+        clock {{0 91}} length 91 expect {ready 1}]
 }
-lappend cases [dict create name restart_first vos [lindex $offsets 40] enable {2.0 25.2 28.2} \
-    clock {{0 110}} length 110 expect {ready 1 drop 1}]
-lappend cases [dict create name restart_second vos [lindex $offsets 20] enable {2.0 55.2 60.2} \
-    clock {{0 140}} length 140 expect {ready 1 drop 1}]
+lappend cases [dict create name restart_first vos [lindex $offsets 40] enable {2.0 22.2 25.2} \
+    clock {{0 101}} length 101 expect {ready 1 drop 1}]
+lappend cases [dict create name restart_second vos [lindex $offsets 20] enable {2.0 49.2 54.2} \
+    clock {{0 131}} length 131 expect {ready 1 drop 1}]
 lappend cases [dict create name clock_pause vos [lindex $offsets 27] enable {2.0} \
-    clock {{0 30.2} {60 130}} length 130 expect {ready 1 stop 1}]
+    clock {{0 26.2} {56 121}} length 121 expect {ready 1 stop 1}]
 lappend cases [dict create name clock_stuck_high vos [lindex $offsets 36] enable {2.0} \
-    clock {{0 55.7}} length 100 expect {ready 0 stop 1}]
+    clock {{0 48.7}} length 91 expect {ready 0 stop 1}]
 
 # DECK
 proc pwl {points} {
@@ -141,6 +143,7 @@ proc deck {case data} {
 # One ngspice at a time: the cases are short, and the machine's cores are shared.
 set failures 0
 set codes {}
+set trial_clocks {}
 foreach case $cases {
     set name [dict get $case name]
     set path [file join $dir $name.sp]
@@ -174,10 +177,13 @@ foreach case $cases {
     if {[dict get $result checked] ne ""} {
         dict set codes [dict get $result checked] 1
     }
+    set clocks [dict get $result clocks]
+    lappend trial_clocks $clocks
     set line [format "%-18s vos %7.2f mV  final %2d" $name [dict get $case vos] [dict get $result final]]
     if {[dict get $result expected] ne ""} {
         append line [format "  model %2d" [dict get $result expected]]
     }
+    append line "  clocks [join [lmap pass $clocks {join $pass ""}] /]"
     if {[llength $misses]} {
         append line "  MISS"
     }
@@ -187,5 +193,12 @@ foreach case $cases {
     }
 }
 
+if {[catch {ctrl_clock_counts $trial_clocks} counts]} {
+    fail $counts
+}
 puts "failures = $failures"
 puts "codes_checked = [dict size $codes]"
+# Each distinct count gets its own line, because signoff judges every value printed under a name.
+foreach count $counts {
+    puts "trial_clocks = $count"
+}

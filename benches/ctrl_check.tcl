@@ -97,9 +97,9 @@ proc ctrl_decode {names rows vdd} {
     lappend states $state
 
     # TRIALS AND PASSES
-    # A trial starts in the cycle with EQ high and ends at the edge after which EQ is high
-    # again or CMPMODE low. The controller keeps the trial's bit when the code after that edge
-    # is not below the trial code.
+    # A trial starts in the cycle where EQ rises and ends at the edge after which EQ rises
+    # again or CMPMODE falls, so its clocks are the cycles between. The controller keeps the
+    # trial's bit when the code after that edge is not below the trial code.
     set passes {}
     set pass ""
     set trial ""
@@ -138,7 +138,8 @@ proc ctrl_decode {names rows vdd} {
         if {$pass eq ""} {
             continue
         }
-        if {[dict get $state equal]} {
+        set rising [expr {[dict get $state equal] && ($k == 0 || ![dict get [lindex $states $k-1] equal])}]
+        if {$rising} {
             set trial [dict create codes {} held [dict get $state iheld]]
         }
         if {$trial ne ""} {
@@ -151,7 +152,8 @@ proc ctrl_decode {names rows vdd} {
         if {![dict get $next en]} {
             continue
         }
-        if {$trial ne "" && ([dict get $next equal] || ![dict get $next cmpmode])} {
+        if {$trial ne "" && (([dict get $next equal] && ![dict get $state equal]) || ![dict get $next cmpmode])} {
+            dict set trial clocks [llength [dict get $trial codes]]
             dict set trial time [dict get $state edge]
             dict set trial code [dict get $state trim]
             dict set trial vnet [dict get $state vnet]
@@ -256,7 +258,8 @@ proc ctrl_judge {decoded expect} {
 
     set final [lindex $states end]
     set code [dict get $final trim]
-    set result [dict create final $code expected "" checked "" misses {}]
+    set clocks [lmap pass $passes {lmap trial [dict get $pass trials] {dict get $trial clocks}}]
+    set result [dict create final $code expected "" checked "" clocks $clocks misses {}]
     if {![dict get $expect ready]} {
         if {[dict get $final ready]} {
             lappend misses "READY with the search unfinished"
@@ -335,4 +338,20 @@ proc ctrl_judge {decoded expect} {
     }
     dict set result misses $misses
     return $result
+}
+
+# TRIAL CLOCKS
+# The distinct clock counts, least first, of every trial in a list of runs, each run a list of
+# passes and each pass a list of its trials' counts.
+proc ctrl_clock_counts {runs} {
+    set counts [concat {*}[concat {*}$runs]]
+    if {![llength $counts]} {
+        error "no trial ran to its end"
+    }
+    foreach count $counts {
+        if {![string is integer -strict $count] || $count < 1} {
+            error "'$count' is not a clock count"
+        }
+    }
+    lsort -integer -unique $counts
 }

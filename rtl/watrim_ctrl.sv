@@ -123,12 +123,12 @@ module watrim_ctrl (
           end
 
         // cmp is sampled with no synchroniser, because a metastable bit
-        // resolves long before the next trial settles. Each trial has one clock of eq and four
-        // of free run, because the first stage needs that long to leave the eq level.
+        // resolves long before the next trial settles. Each trial has one clock of eq with the
+        // new bit and three of free run, and cmp is taken on the edge that ends the fourth.
         SEARCH: begin
           count <= count + 3'd1;
           if (count == 3'd0) eq <= 1'b0;
-          if (count == 3'd4) begin
+          if (count == 3'd3) begin
             count <= 3'd0;
             if (fine) begin
               offset <= next_offset;

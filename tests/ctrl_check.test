@@ -17,11 +17,11 @@ proc state {args} {
     return $state
 }
 
-proc rows {states} {
+proc rows {states {offsets {-0.4 -0.2 0.1 0.3}} {clocks {1.8 1.8 0 0}}} {
     set rows {}
     set cycle 1
     foreach state $states {
-        foreach offset {-0.4 -0.2 0.1 0.3} clock {1.8 1.8 0 0} {
+        foreach offset $offsets clock $clocks {
             set row [list [expr {($cycle + $offset) * 1e-6}] $clock]
             foreach name {en hold tie cmpmode equal ready} {
                 lappend row [expr {[dict get $state $name] ? 1.8 : 0.0}]
@@ -38,9 +38,9 @@ proc rows {states} {
 }
 
 # A calibration as the controller runs it, against a model whose comparison voltage in mV is
-# step (code - crossing), with the crossing and current of each pass given. A second crossing
-# of none ends the run where the second pass would begin.
-proc calibration {first second {first_current 9.0} {second_current 10.0} {step 0.8}} {
+# step (code - crossing), with the crossing and current of each pass given, and trials of
+# clocks cycles. A second crossing of none ends the run where the second pass would begin.
+proc calibration {first second {first_current 9.0} {second_current 10.0} {step 0.8} {clocks 4}} {
     set states [list [state en 0] [state en 0]]
     for {set k 0} {$k < 8} {incr k} {
         lappend states [state icore $first_current iheld $first_current]
@@ -62,7 +62,7 @@ proc calibration {first second {first_current 9.0} {second_current 10.0} {step 0
         }
         for {set bit $bits} {$bit >= $lowest} {incr bit -1} {
             set vnet [expr {$step * ($trim - $crossing)}]
-            for {set k 0} {$k < 5} {incr k} {
+            for {set k 0} {$k < $clocks} {incr k} {
                 lappend states [state hold 1 tie 1 cmpmode 1 equal [expr {$k == 0}] trim $trim vnet $vnet iheld $current]
             }
             if {$vnet >= 0} {
@@ -158,7 +158,7 @@ test ctrl-1.7 {trials and their decisions} -body {
 test ctrl-2.1 {a decision against the model's answer} -body {
     set states [calibration 40.7 40.6]
     # the first trial keeps its bit; a positive VNET in its last cycle says it must not
-    set last [expr {[lsearch -exact [lmap state $states {dict get $state equal}] 1] + 4}]
+    set last [expr {[lsearch -exact [lmap state $states {dict get $state equal}] 1] + 3}]
     set states [alter $states $last vnet 1.0]
     set result [judge $states]
     list [dict get $result misses] [dict get $result checked]
@@ -241,6 +241,61 @@ test ctrl-2.13 {a second pass that stays on one code} -body {
     }]
     lsearch -inline -glob [dict get [judge $states] misses] "*step*"
 } -result {the second pass tries only code 40, so the model gives no step}
+
+# TRIAL CLOCKS
+proc clocks {states args} {
+    dict get [ctrl_judge [ctrl_decode $::names [rows $states {*}$args] 1.8] {ready 1}] clocks
+}
+
+proc with_eq {states index} {
+    alter $states [expr {[lsearch -exact [lmap state $states {dict get $state equal}] 1] + $index}] equal 1
+}
+
+test ctrl-4.1 {four-clock trials} -body {
+    clocks [calibration 40.7 40.6]
+} -result {{4 4 4 4 4} {4 4 4 4}}
+
+test ctrl-4.2 {five-clock trials} -body {
+    ctrl_clock_counts [list [clocks [calibration 40.7 40.6 9.0 10.0 0.8 5]]]
+} -result 5
+
+test ctrl-4.3 {eight-clock trials} -body {
+    ctrl_clock_counts [list [clocks [calibration 40.7 40.6 9.0 10.0 0.8 8]]]
+} -result 8
+
+test ctrl-4.4 {clocks, not samples: eight samples a cycle count as four} -body {
+    clocks [calibration 40.7 40.6] {-0.45 -0.35 -0.25 -0.15 0.05 0.15 0.25 0.35} {1.8 1.8 1.8 1.8 0 0 0 0}
+} -result {{4 4 4 4 4} {4 4 4 4}}
+
+test ctrl-4.5 {counted from the rise of EQ: EQ held two clocks of four} -body {
+    lindex [clocks [with_eq [calibration 40.7 40.6] 1]] 0
+} -result {4 4 4 4 4}
+
+test ctrl-4.6 {a trial with EQ raised again a clock early} -body {
+    lindex [clocks [with_eq [calibration 40.7 40.6] 3]] 0
+} -result {3 5 4 4 4}
+
+test ctrl-4.7 {the last trial ends where compare mode does} -body {
+    set states [calibration 40.7 40.6]
+    set last [lindex [lsearch -all -exact [lmap state $states {dict get $state cmpmode}] 1] end]
+    lindex [clocks [alter $states $last cmpmode 0 tie 0]] 1
+} -result {4 4 4 3}
+
+test ctrl-4.8 {a count that differs is found in either order} -body {
+    list [ctrl_clock_counts {{{4 4 5} {4}}}] [ctrl_clock_counts {{{5 4 4} {4}}}] [ctrl_clock_counts {{{4 4}} {{3 4}}}]
+} -result {{4 5} {4 5} {3 4}}
+
+test ctrl-4.9 {no finished trial} -body {
+    ctrl_clock_counts {{{} {}} {}}
+} -returnCodes error -result {no trial ran to its end}
+
+test ctrl-4.10 {a garbled count} -body {
+    ctrl_clock_counts {{{4 4.0 4}}}
+} -returnCodes error -result {'4.0' is not a clock count}
+
+test ctrl-4.11 {no EQ column} -body {
+    ctrl_decode [lreplace $names 6 6 v(eq)] [rows [calibration 40.7 40.6]] 1.8
+} -returnCodes error -result {no column v(equal)}
 
 # UNUSABLE INPUT
 test ctrl-3.1 {missing file} -body {
