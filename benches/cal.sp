@@ -1,17 +1,17 @@
 * watrim calibration: fast ramp, EN, SAR search through the controller, loop settled
-.param tramp=10u clkon=1 tread=99u
+.param tramp=10u clkon=1 tread=90u
 .include chip_fixture.spice
 .include ramp_loads.spice
 .include outputs.meas
 
 * RESIDUAL OFFSET
 * The closed loop holds INB - INA at minus the amplifier's remaining offset.
-.meas tran inb_avg avg v(xdut.xana.inb) from=94u to=99u
-.meas tran ina_avg avg v(xdut.xana.ina) from=94u to=99u
+.meas tran inb_avg avg v(xdut.xana.inb) from=85u to=90u
+.meas tran ina_avg avg v(xdut.xana.ina) from=85u to=90u
 .meas tran offset_signed_mv param='1000*(inb_avg-ina_avg)'
 .meas tran offset_residual_mv param='abs(offset_signed_mv)'
 
-.tran 100n 100u uic
+.tran 100n 91u uic
 
 .control
 set num_threads=1

@@ -16,7 +16,7 @@ xlog vdd 0 en clk cmp core_ok hold hold_b tie tie_b cmpmode cmpmode_b eq eq_b
 * Until tstep the DAC sees the controller's code. From then on it sees the found code plus
 * vstep (-2, -1, +1, +2 for 5 us each) with the loop closed, so the code that the closed loop
 * would choose can be compared with the one that the search found.
-.param tstep=100u
+.param tstep=91u
 vstep step 0 pwl(0 0 {tstep} 0 {tstep+10n} -2 {tstep+5u} -2 {tstep+5u+10n} -1 {tstep+10u} -1
 + {tstep+10u+10n} 1 {tstep+15u} 1 {tstep+15u+10n} 2)
 vforce_on force 0 pwl(0 0 {tstep} 0 {tstep+10n} 1)
@@ -58,23 +58,23 @@ vsrc3 src3 0 pwl(0 0 {tramp} {vdd/2-0.1})
 vsrc4 src4 0 pwl(0 0 {tramp} {vdd/2-0.1})
 vsnk1 snk1 0 pwl(0 0 {tramp} {vdd/2+0.1})
 vsnk2 snk2 0 pwl(0 0 {tramp} {vdd/2+0.1})
-.tran 100n 120u uic
+.tran 100n 111u uic
 
 * RESIDUAL, CODE AND READY
-.meas tran inb_avg avg v(inb) from=94u to=99u
-.meas tran ina_avg avg v(ina) from=94u to=99u
+.meas tran inb_avg avg v(inb) from=85u to=90u
+.meas tran ina_avg avg v(ina) from=85u to=90u
 .meas tran forced_signed_mv param='1000*(inb_avg-ina_avg)'
 .meas tran forced_residual_mv param='abs(forced_signed_mv)'
-.meas tran isrc1 find i(vsrc1) at=99u
+.meas tran isrc1 find i(vsrc1) at=90u
 .meas tran isrc1_ua param='1e6*isrc1'
-.meas tran ready_v find v(ready) at=99u
+.meas tran ready_v find v(ready) at=90u
 .meas tran ready_ok param='ready_v > vdd/2 ? 1 : 0'
-.meas tran d0v find v(d0) at=99u
-.meas tran d1v find v(d1) at=99u
-.meas tran d2v find v(d2) at=99u
-.meas tran d3v find v(d3) at=99u
-.meas tran d4v find v(d4) at=99u
-.meas tran d5v find v(d5) at=99u
+.meas tran d0v find v(d0) at=90u
+.meas tran d1v find v(d1) at=90u
+.meas tran d2v find v(d2) at=90u
+.meas tran d3v find v(d3) at=90u
+.meas tran d4v find v(d4) at=90u
+.meas tran d5v find v(d5) at=90u
 .meas tran forced_code param='(d0v > vdd/2 ? 1 : 0) + (d1v > vdd/2 ? 2 : 0) + (d2v > vdd/2 ? 4 : 0) + (d3v > vdd/2 ? 8 : 0) + (d4v > vdd/2 ? 16 : 0) + (d5v > vdd/2 ? 32 : 0)'
 
 * CLOSED-LOOP BEST CODE

@@ -1,5 +1,5 @@
 * watrim whole circuit: supply ramp, EN at its end, 1 MHz clock, calibration through the controller
-.param tramp=10u clkon=1 tread={tramp+199u}
+.param tramp=10u clkon=1 tread={tramp+190u}
 .include chip_fixture.spice
 .include ramp_loads.spice
 .include outputs.meas
@@ -11,7 +11,7 @@
 .meas tran vg_close find v(xdut.xana.vg) when v(xdut.hold_b)='vdd/2' rise=1 td={tramp+1u}
 .meas tran vg_droop_mv param='1000*abs(vg_close-vg_open)'
 
-.tran 100n {tramp+200u} uic
+.tran 100n {tramp+191u} uic
 
 .control
 set num_threads=1

@@ -2,7 +2,7 @@
 
 watrim is a self-calibrating 10 uA bias generator for the receive chain of a SKY130 radio transceiver. A current-mode bandgap with split resistor dividers makes one reference current, a folded two-stage error amplifier, whose output stage and compensation are referred to VDD so that VG follows the supply, holds the core's taps equal, and a 6-bit trim DAC on the amplifier's first-stage load removes the amplifier's offset at every enable. The current is copied to four cascoded PMOS sources (LNA, mixer, filter, ADC) and two cascoded NMOS sinks. The supply is 1.62 to 1.98 V and the temperature -40 to 85 C.
 
-At enable a SystemVerilog controller opens the loop, ties the amplifier's inputs together, takes the Miller capacitor out and runs a successive-approximation search at five clocks per bit (one with the first stage equalised, four to decide) against the transistors. A PMOS pair compares the amplifier's output with the held VG, and one extra DAC unit on OUTB during the comparison puts each trial half a step low, so the search ends on the code nearest the loop's null. The first search decides bits 5 to 1 with VG held at the untrimmed current, which the offset itself moves by about 1.5% a millivolt, so its result can lie up to 12 codes above the nearest code. The controller closes the loop on that code for three clocks, so that VG follows the corrected current, and then runs a 4-bit search over the sixteen codes from 12 below the first result to 3 above before it closes the loop for good and raises READY. Both searches take nine trials, 45 clocks.
+At enable a SystemVerilog controller opens the loop, ties the amplifier's inputs together, takes the Miller capacitor out and runs a successive-approximation search at four clocks per bit (one with the first stage equalised and the new bit set, three to decide) against the transistors. A PMOS pair compares the amplifier's output with the held VG, and one extra DAC unit on OUTB during the comparison puts each trial half a step low, so the search ends on the code nearest the loop's null. The first search decides bits 5 to 1 with VG held at the untrimmed current, which the offset itself moves by about 1.5% a millivolt, so its result can lie up to 12 codes above the nearest code. The controller closes the loop on that code for three clocks, so that VG follows the corrected current, and then runs a 4-bit search over the sixteen codes from 12 below the first result to 3 above before it closes the loop for good and raises READY. Both searches take nine trials, 36 clocks.
 
 Two commands cover normal use. `make sim` builds the netlists and runs the whole circuit at tt, printing the six outputs, the code and READY. `make test` is the test command that CI runs: it builds everything, runs the tcltest suites and then `signoff run` on every configuration in signoff/. signoff, the project's sign-off command, prints its verdict on its last line, and only `SIGNOFF PASS` is signed off.
 
@@ -181,9 +181,21 @@ Every miss against 1.5% comes from the terms that calibration does not remove, M
 
 ## Controller
 
-The controller's bench (benches/ctrl.tcl, command bench `ctrl`, about 20 s) runs rtl/watrim_ctrl.sv through d_cosim against the Verilog-A model, one ngspice process a case: an offset for each of the 64 codes, chosen so that the second search's null lies near the middle of the code, EN dropped and raised again in each search, the clock stopped in the first search for 30 us, and the clock stopped high in the second search until the end of the run. The current held during each search is sampled from the model on an ideal switch and capacitor. Each trial must decide as the model answers, the outputs must change only on a clock edge, and the run must end on the code nearest the model's null at the current held in the second search, with READY and the code held. In the run of 257c67a every trial decided as the model answered and every case ended on the model's code: 0 failures, 64 codes checked. A stopped clock holds every output with no READY, and the search goes on from where it stopped when the clock returns. VG's droop over a long stop is not modelled.
+The controller's bench (benches/ctrl.tcl, command bench `ctrl`, about 20 s) runs rtl/watrim_ctrl.sv through d_cosim against the Verilog-A model, one ngspice process a case: an offset for each of the 64 codes, chosen so that the second search's null lies near the middle of the code, EN dropped and raised again in each search, the clock stopped in the first search for 30 us, and the clock stopped high in the second search until the end of the run. With EN rising at 2 us the first search runs from 12.5 to 32.5 us, the second from 39.5 to 55.5 us, and READY rises at 56.5 us; the drops and stops are placed inside those spans. The current held during each search is sampled from the model on an ideal switch and capacitor. Each trial must decide as the model answers, the outputs must change only on a clock edge, and the run must end on the code nearest the model's null at the current held in the second search, with READY and the code held. In the run of 257c67a every trial decided as the model answered and every case ended on the model's code: 0 failures, 64 codes checked. A stopped clock holds every output with no READY, and the search goes on from where it stopped when the clock returns. VG's droop over a long stop is not modelled.
 
 The first cut of the controller (a 6-bit search, then 3 bits over the eight codes from four below its result) missed 16 of these cases, because the first search runs with VG held at the untrimmed current and lands up to 12 codes high at large offsets (doc/failures/second-window-reach.md). The controller now decides bits 5 to 1 first and searches 4 bits from 12 below that result; with it the transistor benches give the worst figures of the run before the change (commit eb18d85) within 0.05 us for settling and 0.001 mV for the residual offset, the same tempco over mismatch at tt, and sigma rows that moved by less than 0.1 percentage point.
+
+The bench also counts the clocks of every trial, from the cycle in which EQ rises to the next rise or to the end of compare mode, and prints each distinct count as trial_clocks; the project row ctrl_bench_trial_clocks holds it at exactly 4. With the four-clock controller every trial of every case takes 4 clocks (`signoff sim signoff/watrim.toml ctrl` of commit 72e2f56: 0 failures, 64 codes, trial_clocks 4), and the five-clock controller of d759ed0 gives 5 on the same cases.
+
+The compare-mode bench (benches/decide.sp with benches/decide.tcl, core, amplifier and DAC extracted) puts the amplifier in compare mode on its real loads: the DAC at code 32 on its first stage, cal_sw with its comparator read against VG, and the core's taps at its inputs through the tie switch, with VG held on the core's gates after a replica of its mirror is switched off. A bounded servo finds the input difference at which OUT sits at VG in the operating point. The transient then gives two trials as a search would, each after 2 us at 5 mV on the far side, with EQ from kit cells for 1 us: 0.2 mV above the trip point, then 0.2 mV below. decide_us is the longer time from the eq release to OUT's last crossing of VG, and a trial that ends on the wrong side counts its whole length.
+
+| corner | trip point | above | below | decide_us (cmp_decide_us, 2.5 us) |
+|---|---|---|---|---|
+| tt | +0.041 mV | 1.84 us | 0 (already below at the release) | 1.84 us |
+| ss_cold | +0.118 mV | 2.19 us | 0 (already below at the release) | 2.19 us |
+| ff_hot | -0.041 mV | 0.05 us | 1.47 us | 1.47 us |
+
+Smaller inputs take longer (about 3.3 us at 0.1 mV at tt), so an input below about 0.11 mV at tt, 0.15 mV at ss_cold and 0.08 mV at ff_hot is taken as the side that eq leaves OUT on. In the cal bench this moved one of six samples one code (doc/failures/four-clock-slow-trial.md).
 
 The reset test (benches/ctrl_reset.tcl with benches/ctrl_reset.sv) runs the RTL in Icarus (iverilog -g2012), holds EN low with the clock running and checks every output for x or z after reset and again after EN rises: 0 unknown outputs. The logic fault tests/faults/window_low_unclamped.patch drops the clamp at the bottom of the second search's window, and the bench catches it (1 failure).
 

@@ -30,9 +30,9 @@ watrim is a 10 uA bias generator for the receive chain of a SKY130 radio. A curr
 
 ## Calibration
 
-At enable the start-up circuit kicks the core and lets go between 50% and 90% of its nominal current. Once its release has been seen for four clocks, the controller opens the loop and holds VG on its own gate capacitance, ties the amplifier's inputs together and takes the Miller capacitor out, so that the amplifier compares. Each trial has one clock with the first stage equalised and four to decide, and one extra DAC unit puts every trial half a step low, so the search ends on the code nearest the loop's null.
+At enable the start-up circuit kicks the core and lets go between 50% and 90% of its nominal current. Once its release has been seen for four clocks, the controller opens the loop and holds VG on its own gate capacitance, ties the amplifier's inputs together and takes the Miller capacitor out, so that the amplifier compares. Each trial has one clock with the first stage equalised and three to decide, and one extra DAC unit puts every trial half a step low, so the search ends on the code nearest the loop's null.
 
-The first search decides bits 5 to 1 with VG held at the untrimmed current. The offset moves that current by about 1.5% a millivolt, and with it the DAC's step, so the first result lies up to 12 codes above the nearest code at the ends of the trim range (controller bench against the model, `make test` of commit 257c67a). The loop is closed on that code for three clocks, so that VG follows the corrected current, and a second search of 4 bits covers the sixteen codes from 12 below the first result to 3 above. The loop is then closed for good and READY rises. The two searches take nine trials of five clocks each, and the whole sequence about 60 clocks from the release.
+The first search decides bits 5 to 1 with VG held at the untrimmed current. The offset moves that current by about 1.5% a millivolt, and with it the DAC's step, so the first result lies up to 12 codes above the nearest code at the ends of the trim range (controller bench against the model, `make test` of commit 257c67a). The loop is closed on that code for three clocks, so that VG follows the corrected current, and a second search of 4 bits covers the sixteen codes from 12 below the first result to 3 above. The loop is then closed for good and READY rises. The two searches take nine trials of four clocks each, and the whole sequence about 51 clocks from the release.
 
 Calibration removes the amplifier's offset only. The mismatch of M1 against M2, of one divider's tap ratio against the other's and of each output's copy stays in the output, and sets the output spread after calibration.
 
