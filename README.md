@@ -197,6 +197,22 @@ The compare-mode bench (benches/decide.sp with benches/decide.tcl, core, amplifi
 
 Smaller inputs take longer (about 3.3 us at 0.1 mV at tt), so an input below about 0.11 mV at tt, 0.15 mV at ss_cold and 0.08 mV at ff_hot is taken as the side that eq leaves OUT on. In the cal bench this moved one of six samples one code (doc/failures/four-clock-slow-trial.md).
 
+READY now comes 9 us sooner, so the cal, cal_offset, idle and whole benches end and read 9 us sooner, with the same margin after READY as before. The same points were run on d759ed0 (five clocks) and on the benches of 355cdd0 (four clocks) with `signoff sim`, core, amplifier and DAC extracted:
+
+| figure | points | five clocks | four clocks |
+|---|---|---|---|
+| offset_residual and its stretch row | tt and ss_cold, 3 samples | 0.545 mV, tt sample 3 | 0.545 mV, tt sample 3 |
+| code and residual of tt sample 1 | | 27, +0.248 mV | 26, -0.497 mV |
+| offset_forced_residual | three corners, +-10.5 mV | 0.550 mV, tt +10.5 mV | 0.550 mV, tt +10.5 mV |
+| code_error_steps, offset_forced_ready | the same | 1, 1 | 1, 1 (every code as before) |
+| settling | ss_cold, 200 us ramp | 71.68 us | 62.48 us |
+| settling_ff_lv | ff_hot, 1.62 V, 200 us ramp | 70.37 us | 61.37 us |
+| settling | tt, 10 us ramp | 69.62 us | 60.53 us |
+| vg_droop | tt, 10 us ramp | 0.117 mV | 0.116 mV |
+| supply_current | tt | 60.74 uA | 60.74 uA |
+
+Every other code and output current of these runs is unchanged. The Results above still give the settling of the five-clock controller.
+
 The reset test (benches/ctrl_reset.tcl with benches/ctrl_reset.sv) runs the RTL in Icarus (iverilog -g2012), holds EN low with the clock running and checks every output for x or z after reset and again after EN rises: 0 unknown outputs. The logic fault tests/faults/window_low_unclamped.patch drops the clamp at the bottom of the second search's window, and the bench catches it (1 failure).
 
 ## Ports and operating conditions
