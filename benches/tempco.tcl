@@ -20,24 +20,24 @@ source [file join [file dirname [info script]] chip_runs.tcl]
 set common [chip_deck "watrim tempco run" $root]
 
 # CALIBRATION AT 27 C
-# Every node is kept from 110 us on, so that the last point seeds the operating points below.
+# Every node is kept from 101 us on, so that the last point seeds the operating points below.
 set calibrate [join [list $common \
     ".param force=0 code=0 clkon=1" \
     ".control" \
     "set num_threads=1" \
     "set xtrtol=7" \
     "option temp=27" \
-    "tran 100n 120u 110u uic" \
-    "meas tran ready_v find v(ready) at=119u" \
-    "meas tran isrc1 avg i(vsrc1) from=110u to=119u" \
-    "meas tran ina_avg avg v(xana.ina) from=110u to=119u" \
-    "meas tran inb_avg avg v(xana.inb) from=110u to=119u" \
-    "meas tran d0v find v(d0) at=119u" \
-    "meas tran d1v find v(d1) at=119u" \
-    "meas tran d2v find v(d2) at=119u" \
-    "meas tran d3v find v(d3) at=119u" \
-    "meas tran d4v find v(d4) at=119u" \
-    "meas tran d5v find v(d5) at=119u" \
+    "tran 100n 111u 101u uic" \
+    "meas tran ready_v find v(ready) at=110u" \
+    "meas tran isrc1 avg i(vsrc1) from=101u to=110u" \
+    "meas tran ina_avg avg v(xana.ina) from=101u to=110u" \
+    "meas tran inb_avg avg v(xana.inb) from=101u to=110u" \
+    "meas tran d0v find v(d0) at=110u" \
+    "meas tran d1v find v(d1) at=110u" \
+    "meas tran d2v find v(d2) at=110u" \
+    "meas tran d3v find v(d3) at=110u" \
+    "meas tran d4v find v(d4) at=110u" \
+    "meas tran d5v find v(d5) at=110u" \
     "let half = $env(SIGNOFF_VDD)/2" \
     "let code = (d0v gt half) + 2*(d1v gt half) + 4*(d2v gt half) + 8*(d3v gt half) + 16*(d4v gt half) + 32*(d5v gt half)" \
     "let offset_27c_mv = 1000*(inb_avg - ina_avg)" \

@@ -83,3 +83,19 @@ The next sign-off run records the measured figure in the README.
 `make crossings` of commit 7c31849 (core, amplifier and DAC extracted, `-j 3`) stopped on "Timestep too small" in 5 of the 16 cal_offset runs (ss_cold_hv both offsets, ff_hot_rhigh and fs_27 at +10.5 mV, fs_27 at -10.5 mV) and in 2 of the 8 supply_step runs (ss_hot_lv, fs_27). Each stopped half a microsecond after a clock edge, with the step at 1e-19 s. The same eight cal_offset runs and four supply_step runs with the chip fixture and cal_offset on ngspice's default solver all ran to the end and met their rows (`signoff sim signoff/crossings/crossings.toml cal_offset supply_step --corner fs_27,ss_cold_hv,ff_hot_rhigh,ss_hot_lv --samples 0 -j 3`). A trtol of 1 instead of 7 in the failing cal_offset deck stopped the same way, so the solver is the cause. The tempco sample at ss_cold that stopped on a time-step error earlier (sample 28, see signoff/pending) ran with KLU as well.
 
 The chip fixture, cal_offset and the tempco bench therefore use the default solver again. On the same crossings a single run took 25 to 33 s for cal_offset and 95 to 107 s for supply_step without KLU, against 14 to 27 s and 84 to 91 s with it where it finished, so the chip benches cost about 15% more. The start-up bench, which has no XSPICE devices and stopped nowhere, keeps KLU.
+
+## Tempco steps as operating points
+
+The tempco bench made 14 power-ups of the whole chip after its calibration run, one at each temperature, each a 40 us transient from zero with the code held. Once the code is found nothing in the chip moves, so each temperature is now an operating point of the same netlist with the code held by sources and the clock stopped. An operating point solved from scratch can land on the chip switched off, because the start-up is attached, and in the compatibility mode that signoff sets (hsa) ngspice solves every point of a dc sweep from scratch. The walk therefore runs one ngspice process a temperature, each with node sets from every node of its neighbour: from the calibration run's last point to 27 C, up to 85 C, and from 27 C down to -40 C. At the default reltol Newton stops early from a neighbouring point, so these points use 1e-6. Each point checks that every output lies between 5 and 20 uA, so that a point on the switched-off state fails the bench, and the supplies and loads carry dc values for the purpose (benches/ramp_loads.spice, benches/tempco_chip.spice), which the transients, all started with uic, do not use.
+
+The two benches were run on the same points and the same circuit (commit d759ed0, core, amplifier and DAC extracted), the power-up bench in a work tree of d759ed0 and the walk on the tree of commit f0446c3, each with `signoff sim signoff/watrim.toml tempco`:
+
+| point | power-up steps | operating-point walk |
+|---|---|---|
+| tt | 59.0827 ppm/C | 59.0829 ppm/C |
+| ss_cold | 55.5162 ppm/C | 55.5167 ppm/C |
+| ff_hot | 63.6267 ppm/C | 63.6268 ppm/C |
+| tt sample 1 | 54.4731 ppm/C | 54.4730 ppm/C |
+| tt sample 2 | 52.9647 ppm/C | 52.9646 ppm/C |
+
+The largest difference is 0.0005 ppm/C, and every run found the same code. The 14 steps took about 170 s of a 226 s run at tt before and take about 36 s now on a loaded machine, so the calibration transient at 27 C is now most of the bench's time. The make test record in the README gives the bench's CPU time in the sign-off run.
