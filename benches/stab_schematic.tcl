@@ -10,16 +10,21 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
 }
 
 # DECK
-# stab.sp is used as it stands, but for its include of the analog top.
+# stab.sp is used as it stands, but for its includes, which name files beside it.
 set bench [slurp benches/stab.sp]
 set include ".include ../build/watrim_analog.spice"
 if {[string first $include $bench] < 0} {
     fail "benches/stab.sp no longer includes the analog top as expected"
 }
+set blocks ".include loop_blocks.spice"
+if {[string first $blocks $bench] < 0} {
+    fail "benches/stab.sp no longer includes the loop's blocks as expected"
+}
 set deck [string map [list $include [join [list \
     ".include $env(SIGNOFF_HEADER)" \
     ".include $env(SIGNOFF_NETLIST)" \
-    ".include [file join [pwd] build watrim_analog.spice]"] "\n"]] $bench]
+    ".include [file join [pwd] build watrim_analog.spice]"] "\n"] \
+    $blocks ".include [file join [pwd] benches loop_blocks.spice]"] $bench]
 set path [file join $env(SIGNOFF_DIR) stab_schematic.sp]
 set channel [open $path w]
 puts -nonewline $channel $deck
