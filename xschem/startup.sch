@@ -9,7 +9,7 @@ C {iopin.sym} -300 -440 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -410 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -380 0 0 {name=p3 lab=EN}
 C {ipin.sym} -300 -350 0 0 {name=p4 lab=HOLD_B}
-C {iopin.sym} -300 -320 0 0 {name=p5 lab=VG}
+C {ipin.sym} -300 -320 0 0 {name=p5 lab=VG}
 C {iopin.sym} -300 -290 0 0 {name=p6 lab=VPT}
 C {ipin.sym} -300 -260 0 0 {name=p7 lab=A}
 C {iopin.sym} -300 -230 0 0 {name=p8 lab=INA}
@@ -436,94 +436,3 @@ C {lab_pin.sym} 260 630 0 0 {name=l204 lab=VSS}
 C {capa.sym} 460 600 0 0 {name=CWA3 value=10f}
 C {lab_pin.sym} 460 570 0 0 {name=l205 lab=A3}
 C {lab_pin.sym} 460 630 0 0 {name=l206 lab=VSS}
-T {VG CLAMP} 0 1100 0 0 0.3 0.3 {}
-T {An hvt device on VG is compared with a PTAT reference. Above the trip the excess is mirrored 60 times into VG, which holds VG} 0 1130 0 0 0.2 0.2 {}
-T {up against the second stage while a supply dip has saturated the loop. The trip is 12% above the sense current in normal operation.} 0 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 60 1300 0 0 {name=MCS L=0.7 W=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 80 1270 0 1 {name=l901 lab=VDD}
-C {lab_pin.sym} 80 1330 0 1 {name=l902 lab=CE}
-C {lab_pin.sym} 40 1300 0 0 {name=l903 lab=VG}
-C {lab_pin.sym} 80 1300 0 1 {name=l904 lab=VDD}
-T {hvt at L=0.7: at the bank's VSG it carries the same share of the PTAT} 100 1200 0 0 0.2 0.2 {}
-T {reference within 0.5% at tt, ss_cold and ff_hot, so the trip follows the output} 100 1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 1300 0 0 {name=MCR L=2 W=36 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 480 1270 0 1 {name=l905 lab=VDD}
-C {lab_pin.sym} 480 1330 0 1 {name=l906 lab=CRD}
-C {lab_pin.sym} 440 1300 0 0 {name=l907 lab=VPT}
-C {lab_pin.sym} 480 1300 0 1 {name=l908 lab=VDD}
-T {0.72 of a PTAT unit, 0.69 uA at tt} 500 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 1500 0 0 {name=MCRD L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 480 1470 0 1 {name=l909 lab=CRD}
-C {lab_pin.sym} 480 1530 0 1 {name=l910 lab=VSS}
-C {lab_pin.sym} 440 1500 0 0 {name=l911 lab=CRD}
-C {lab_pin.sym} 480 1500 0 1 {name=l912 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 860 1500 0 0 {name=MCRS[4:0] L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 880 1470 0 1 {name=l913 lab=CE}
-C {lab_pin.sym} 880 1530 0 1 {name=l914 lab=VSS}
-C {lab_pin.sym} 840 1500 0 0 {name=l915 lab=CRD}
-C {lab_pin.sym} 880 1500 0 1 {name=l916 lab=VSS}
-T {x5: 3.45 uA against 3.08 uA of sense current at tt,} 900 1560 0 0 0.2 0.2 {}
-T {the same 1.12 ratio at ss_cold and ff_hot} 900 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 60 1500 0 0 {name=MXD L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 80 1470 0 1 {name=l917 lab=CE}
-C {lab_pin.sym} 80 1530 0 1 {name=l918 lab=VSS}
-C {lab_pin.sym} 40 1500 0 0 {name=l919 lab=CE}
-C {lab_pin.sym} 80 1500 0 1 {name=l920 lab=VSS}
-T {takes only the excess; minimum size keeps CE fast, so the clamp engages within the 1 us edge} 100 1560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1500 0 0 {name=MXO[4:0] L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1280 1470 0 1 {name=l921 lab=CF}
-C {lab_pin.sym} 1280 1530 0 1 {name=l922 lab=VSS}
-C {lab_pin.sym} 1240 1500 0 0 {name=l923 lab=CE}
-C {lab_pin.sym} 1280 1500 0 1 {name=l924 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1300 0 0 {name=MFD L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1280 1270 0 1 {name=l925 lab=VDD}
-C {lab_pin.sym} 1280 1330 0 1 {name=l926 lab=CF}
-C {lab_pin.sym} 1240 1300 0 0 {name=l927 lab=CF}
-C {lab_pin.sym} 1280 1300 0 1 {name=l928 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 1300 0 0 {name=MCL[11:0] L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1680 1270 0 1 {name=l929 lab=VDD}
-C {lab_pin.sym} 1680 1330 0 1 {name=l930 lab=VG}
-C {lab_pin.sym} 1640 1300 0 0 {name=l931 lab=CF}
-C {lab_pin.sym} 1680 1300 0 1 {name=l932 lab=VDD}
-T {gain of 5 x 12: the 6 uA of the second stage's pull-down costs} 1300 1200 0 0 0.2 0.2 {}
-T {about 3% more sense current than the trip} 1300 1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2060 1300 0 0 {name=MHF L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2080 1270 0 1 {name=l933 lab=VDD}
-C {lab_pin.sym} 2080 1330 0 1 {name=l934 lab=CF}
-C {lab_pin.sym} 2040 1300 0 0 {name=l935 lab=HOLD_B}
-C {lab_pin.sym} 2080 1300 0 1 {name=l936 lab=VDD}
-T {HOLD_B low parks the clamp: nothing moves the held VG} 2100 1240 0 0 0.2 0.2 {}
-C {capa.sym} 2460 1300 0 0 {name=CWCE value=10f}
-C {lab_pin.sym} 2460 1270 0 0 {name=l937 lab=CE}
-C {lab_pin.sym} 2460 1330 0 0 {name=l938 lab=VSS}
-C {capa.sym} 2560 1300 0 0 {name=CWCF value=10f}
-C {lab_pin.sym} 2560 1270 0 0 {name=l939 lab=CF}
-C {lab_pin.sym} 2560 1330 0 0 {name=l940 lab=VSS}
-T {estimate} 2460 1220 0 0 0.2 0.2 {}

@@ -19,7 +19,7 @@ B 5 -82.5 57.5 -77.5 62.5 {name=EN dir=in}
 T {EN} -75 56 0 0 0.15 0.15 {}
 B 5 -82.5 77.5 -77.5 82.5 {name=HOLD_B dir=in}
 T {HOLD_B} -75 76 0 0 0.15 0.15 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=VG dir=inout}
+B 5 -82.5 97.5 -77.5 102.5 {name=VG dir=in}
 T {VG} -75 96 0 0 0.15 0.15 {}
 B 5 -82.5 117.5 -77.5 122.5 {name=VPT dir=inout}
 T {VPT} -75 116 0 0 0.15 0.15 {}
