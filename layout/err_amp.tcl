@@ -39,7 +39,6 @@ array set type {
     peqd  {pfet_01v8_lvt {w 0.5 l 0.5 nf 1 topc 0 botc 1}   1.23  1.17  {-0.395 0.395}        -0.07  0.43  -0.39  0.23}
     men   {pfet_01v8     {w 10 l 0.5 nf 4 topc 0 botc 1}    2.415 5.92  {-1.58 -0.79 0 0.79 1.58} -4.82 5.18 -5.14 1.415}
     mir   {pfet_01v8_lvt {w 25 l 2 nf 2 topc 0 botc 1}      3.125 13.42 {-2.29 0 2.29}        -12.32 12.68 -12.64 2.125}
-    m6    {pfet_01v8_lvt {w 12.5 l 1 nf 2 topc 0 botc 1}    2.125 7.17  {-1.29 0 1.29}        -6.07  6.43  -6.39  1.125}
     vptu  {pfet_01v8_lvt {w 25 l 2 nf 2 topc 0 botc 1}      3.125 13.42 {-2.29 0 2.29}        -12.32 12.68 -12.64 2.125}
 }
 
@@ -208,10 +207,9 @@ row_cell p MEN men
 foreach name {MU0 MU1 MU2 MU3 MU4 MU5 MU6} {
     row_cell p $name vptu
 }
-foreach name {MMA0 MMB0 MMB1 MMA1} {
+foreach name {MMA0 MMB0 MMB1 MMA1 M6} {
     row_cell p $name mir
 }
-row_cell p M6 m6
 row_cell p MEQ peq
 row_cell p MEQD peqd
 row_cell p MOFFM psm

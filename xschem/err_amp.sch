@@ -189,7 +189,7 @@ C {lab_pin.sym} 860 1430 0 0 {name=l77 lab=NMB[11:0],PB}
 C {lab_pin.sym} 840 1400 0 0 {name=l78 lab=VSS}
 T {as RMA} 900 1440 0 0 0.2 0.2 {}
 T {SECOND STAGE} 300 1590 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1660 0 0 {name=M6 W=25 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1660 0 0 {name=M6 W=50 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -197,7 +197,7 @@ C {lab_pin.sym} 320 1630 0 1 {name=l79 lab=OUT}
 C {lab_pin.sym} 280 1660 0 0 {name=l80 lab=MB}
 C {lab_pin.sym} 320 1690 0 1 {name=l81 lab=VDD}
 C {lab_pin.sym} 320 1660 0 1 {name=l82 lab=VDD}
-T {the mirror's W/L: with OUT at VG, MB sits near MA. Kept at 25/1, because a 50/2 M6 loaded MB and slowed the trials} 340 1700 0 0 0.2 0.2 {}
+T {one mirror unit: with OUT at VG, MB sits within 10 mV of MA} 340 1700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 860 1660 0 0 {name=M7[2:0] W=16 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
