@@ -45,18 +45,16 @@ Note that Magic numbers the extracted devices in another order once the layout c
 
 All figures are ppm/C at ff_hot with the core, the amplifier and the DAC extracted. The make target's figures are `make tempco-groups GROUPS="all none"`, the nominal ones its `none` run (before: `signoff sim signoff/watrim.toml tempco --corner ff_hot --samples 0` at e661965).
 
-In attempt 1 M6 followed the mirror unit. Its gate then added about 220 fF to MB at tt (operating point of the block bench, schematic), the node that decides in compare mode, and the forced-offset runs ended one code from the best at two of six points (cal_offset bench, tt at +10.5 mV and ff_hot at -10.5 mV, against none before). With M6 back at 25/1 and everything else the same, both of those runs found the best code. Attempt 2 keeps that M6. It still ends one code off at one point (tt at -10.5 mV), within the row's one step, so the search's known one-code endings are not all M6's doing. M6 at L=1 against the mirror's L=2 moves the systematic input offset from -0.01 to -0.1 mV (input_offset row, `signoff run signoff/err_amp.toml`) and raises the nominal tempco at ff_hot by 3.4 ppm/C, which sample 21 follows.
+In attempt 1 M6 followed the mirror unit. Its gate then added about 220 fF to MB at tt (operating point of the block bench, schematic), the node that decides in compare mode, and the forced-offset runs ended one code from the best at two of six points (cal_offset bench, tt at +10.5 mV and ff_hot at -10.5 mV, against none before). With M6 back at 25/1 and everything else the same, both of those runs found the best code. Attempt 2 keeps that M6, but its own forced-offset runs end one code off at two other points (tt at -10.5 mV and ff_hot at +10.5 mV), within the row's one step. The one-code endings therefore follow the larger first stage as a whole and not M6 alone, and attempt 2 only keeps MB's load for the compare-mode decision. M6 at L=1 against the mirror's L=2 moves the systematic input offset from -0.01 to -0.1 mV (input_offset row, `signoff run signoff/err_amp.toml`) and raises the nominal tempco at ff_hot by 3.4 ppm/C, which sample 21 follows.
 
-Sample 21 at the other corners (`make tempco-groups GROUPS="all none" GROUPS_CORNER=C`, make target's draw, and the same draw as above for `all`):
+Sample 21 at the other corners (`make tempco-groups GROUPS="all none" GROUPS_CORNER=C`, and the same draw as above for `all`):
 
-| corner | before, all | before, none | attempt 2, all | attempt 2, same draw | attempt 2, none |
-|---|---|---|---|---|---|
-| tt | 102.0 (code 38) | 58.2 | TT_ALL | TT_SAME | TT_NONE |
-| ss_cold | 97.8 (code 38) | 54.2 | SS_ALL | SS_SAME | SS_NONE |
-| ff_hot | 117.5 (code 38) | 63.6 | 76.7 (code 32) | 99.8 (code 34) | 67.7 |
-
-Attempt 1 gave 77.7 and 74.9 ppm/C at tt and ss_cold with the make target (none 60.8 and 57.7), and 94.0 and 92.6 ppm/C with the same draw.
+| corner | before, all | before, none | attempt 1, all | attempt 1, same draw | attempt 1, none | attempt 2, all | attempt 2, same draw | attempt 2, none |
+|---|---|---|---|---|---|---|---|---|
+| tt | 102.0 (code 38) | 58.2 | 77.7 (code 32) | 94.0 | 60.8 | 75.1 (code 32) | 98.7 | 64.9 |
+| ss_cold | 97.8 (code 38) | 54.2 | 74.9 (code 32) | 92.6 | 57.7 | 71.2 (code 32) | 97.7 | 62.2 |
+| ff_hot | 117.5 (code 38) | 63.6 | 83.8 (code 31) | 96.1 | 64.3 | 76.7 (code 32) | 99.8 | 67.7 |
 
 ## Fix
 
-Attempt 2 is kept: the pair at 225 um2 a device (a third of its offset), the sinks and the NB diode at 80 um2 a unit, and the mirror at 100 um2 a unit (half of its offset), with M6 at its old size. With the same draws sample 21 falls from 117.5 to 99.8 ppm/C at ff_hot, just within 100 ppm/C and short of the 90 ppm/C we aimed at. The largest term left is the mirror's. A larger mirror costs phase margin through the pole on MA (the loop lost 7 to 9 deg here), and a larger M6 loads MB. Whether the worst of the 30 samples stays within 100 ppm/C needs `make tempco-mismatch`, which was not run.
+Attempt 1 is kept: the pair at 225 um2 a device (a third of its offset), the sinks and the NB diode at 80 um2 a unit, and the mirror and M6 at 100 um2 a unit (half of the mirror's offset). With the same draws sample 21 falls to 96.1, 94.0 and 92.6 ppm/C at ff_hot, tt and ss_cold, within 100 ppm/C but short of the 90 ppm/C we aimed at. Attempt 2 gave nearly nothing at ss_cold and did not remove the one-code endings, so only its lighter MB speaks for it. The compare-mode decision time must be checked with the larger M6. The largest term left is the mirror's, and a larger mirror costs phase margin through the pole on MA (the loop lost 8 to 11 deg in attempt 1). Whether the worst of the 30 samples stays within 100 ppm/C needs `make tempco-mismatch`, which was not run.
