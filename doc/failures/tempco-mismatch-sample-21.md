@@ -58,3 +58,5 @@ Sample 21 at the other corners (`make tempco-groups GROUPS="all none" GROUPS_COR
 ## Fix
 
 Attempt 1 is kept: the pair at 225 um2 a device (a third of its offset), the sinks and the NB diode at 80 um2 a unit, and the mirror and M6 at 100 um2 a unit (half of the mirror's offset). With the same draws sample 21 falls to 96.1, 94.0 and 92.6 ppm/C at ff_hot, tt and ss_cold, within 100 ppm/C but short of the 90 ppm/C we aimed at. Attempt 2 gave nearly nothing at ss_cold and did not remove the one-code endings, so only its lighter MB speaks for it. The compare-mode decision time must be checked with the larger M6. The largest term left is the mirror's, and a larger mirror costs phase margin through the pole on MA (the loop lost 8 to 11 deg in attempt 1). Whether the worst of the 30 samples stays within 100 ppm/C needs `make tempco-mismatch`, which was not run.
+
+The larger devices slow the start-up at ss, -40 C with the 10 us ramp from 8.1 to 11.3 us against the 20 us of startup_time (startup bench, `signoff sim signoff/watrim.toml startup --corner ss_cold --at tramp=10u`, extracted). The chip draws 61.1 uA at tt (idle bench).
