@@ -30,28 +30,18 @@ array set type {
     nsm   {nfet_01v8     {w 1 l 0.5 nf 1 topc 1 botc 0}     1.23  1.395 {-0.395 0.395}        -0.655 0.345  0.62  0.23}
     mz    {nfet_01v8     {w 1 l 6 nf 1 topc 1 botc 0}       3.98  1.395 {-3.145 3.145}        -0.655 0.345  0.62  2.98}
     ncap  {nfet_01v8     {w 10 l 10 nf 1 topc 1 botc 0}     5.98  5.895 {-5.145 5.145}        -5.155 4.845  5.12  4.98}
-    sink  {nfet_01v8     {w 10 l 4 nf 2 topc 1 botc 0}      5.125 5.895 {-4.29 0 4.29}        -5.155 4.845  5.12  4.125}
+    sink  {nfet_01v8     {w 8 l 2 nf 2 topc 1 botc 0}       3.125 4.895 {-2.29 0 2.29}        -4.155 3.845  4.12  2.125}
     sink8 {nfet_01v8     {w 8 l 8 nf 2 topc 1 botc 0}       9.125 4.895 {-8.29 0 8.29}        -4.155 3.845  4.12  8.125}
     diode8 {nfet_01v8    {w 4 l 8 nf 2 topc 1 botc 0}       9.125 2.895 {-8.29 0 8.29}        -2.155 1.845  2.12  8.125}
     casc  {nfet_01v8_lvt {w 4 l 1 nf 2 topc 1 botc 0}       2.125 2.895 {-1.29 0 1.29}        -2.155 1.845  2.12  1.125}
+    pair  {pfet_01v8_lvt {w 6.25 l 2 nf 4 topc 1 botc 0}    5.415 4.045 {-4.58 -2.29 0 2.29 4.58} -3.305 2.945 3.265 4.415}
     psm   {pfet_01v8     {w 1 l 0.5 nf 1 topc 0 botc 1}     1.23  1.42  {-0.395 0.395}        -0.32  0.68  -0.64  0.23}
     peq   {pfet_01v8_lvt {w 1 l 0.5 nf 1 topc 0 botc 1}     1.23  1.42  {-0.395 0.395}        -0.32  0.68  -0.64  0.23}
     peqd  {pfet_01v8_lvt {w 0.5 l 0.5 nf 1 topc 0 botc 1}   1.23  1.17  {-0.395 0.395}        -0.07  0.43  -0.39  0.23}
     men   {pfet_01v8     {w 10 l 0.5 nf 4 topc 0 botc 1}    2.415 5.92  {-1.58 -0.79 0 0.79 1.58} -4.82 5.18 -5.14 1.415}
-    mir   {pfet_01v8_lvt {w 25 l 2 nf 2 topc 0 botc 1}      3.125 13.42 {-2.29 0 2.29}        -12.32 12.68 -12.64 2.125}
+    mir   {pfet_01v8_lvt {w 12.5 l 1 nf 2 topc 0 botc 1}    2.125 7.17  {-1.29 0 1.29}        -6.07  6.43  -6.39  1.125}
     vptu  {pfet_01v8_lvt {w 25 l 2 nf 2 topc 0 botc 1}      3.125 13.42 {-2.29 0 2.29}        -12.32 12.68 -12.64 2.125}
 }
-
-# The input pair's entry follows its finger size: w and l of one finger, four fingers.
-set pair_w 18.75
-set pair_l 6
-set pair_pitch [expr {$pair_l + 0.29}]
-set type(pair) [list pfet_01v8_lvt [list w $pair_w l $pair_l nf 4 topc 1 botc 0] \
-    [expr {2 * $pair_pitch + 0.835}] [expr {$pair_w / 2 + 0.92}] \
-    [list [expr {-2 * $pair_pitch}] [expr {-$pair_pitch}] 0 $pair_pitch [expr {2 * $pair_pitch}]] \
-    [expr {-$pair_w / 2 - 0.18}] [expr {$pair_w / 2 - 0.18}] [expr {$pair_w / 2 + 0.14}] \
-    [expr {2 * $pair_pitch - 0.165}]]
-
 proc geometry {kind} {
     lassign $::type($kind) device params hw hh strips low high bar half
     return [dict create device $device params $params hw $hw hh $hh strips $strips low $low high $high bar $bar half $half]
@@ -265,27 +255,23 @@ gate MCB VCN
 # INP is strapped over the middle bars, INM bridges the outer bars on metal2 above them.
 strips PAIR {LOADA CS LOADB CS LOADA}
 lassign $at(PAIR) kind pair_x pair_y
-set pair [geometry pair]
-set gate_y [expr {$pair_y + [dict get $pair bar]}]
+set gate_y [expr {$pair_y + 3.265}]
 set inm_y [expr {$gate_y + 1.455}]
-set gate_inner [expr {$pair_pitch - 0.165}]
-set gate_outer [expr {2 * $pair_pitch - 0.165}]
-strap $gate_y [expr {$pair_x - $gate_inner}] [expr {$pair_x + $gate_inner}]
-strap $gate_y [expr {$pair_x - $gate_outer}] [expr {$pair_x - $pair_pitch - 0.165}]
-strap $gate_y [expr {$pair_x + $pair_pitch + 0.165}] [expr {$pair_x + $gate_outer}]
-set bridge [expr {1.5 * $pair_pitch}]
-foreach offset [list -$bridge $bridge] {
+strap $gate_y [expr {$pair_x - 2.125}] [expr {$pair_x + 2.125}]
+strap $gate_y [expr {$pair_x - 4.415}] [expr {$pair_x - 2.455}]
+strap $gate_y [expr {$pair_x + 2.455}] [expr {$pair_x + 4.415}]
+foreach offset {-3.435 3.435} {
     set x [expr {$pair_x + $offset}]
     via1 $x $gate_y
     vwire $x $gate_y $inm_y
 }
-hbus $inm_y [expr {$pair_x - $bridge}] [expr {$pair_x + $bridge}]
+hbus $inm_y [expr {$pair_x - 3.435}] [expr {$pair_x + 3.435}]
 
 # LOADA has one more strip in the pair than LOADB, so LOADB gets a dummy line of the same
 # length in the gap left of the pair and a bus 20 um longer, which keep the two fold
 # nodes' wiring equal.
-set dummy_x [expr {$pair_x - [dict get $pair hw] - 1.0}]
-line1 $dummy_x $bus_y(n,LOADB) [expr {$pair_y + [dict get $pair high]}]
+set dummy_x [expr {$pair_x - 5.415 - 1.0}]
+line1 $dummy_x $bus_y(n,LOADB) [expr {$pair_y + 2.945}]
 land n LOADB $dummy_x
 lappend bus_x(n,LOADB) [expr {[tcl::mathfunc::min {*}$bus_x(n,LOADB)] - 20.0}]
 
@@ -446,7 +432,7 @@ foreach net [array names riser_x] {
 # Right of the PMOS row: metal4 top plate on MB, metal3 bottom plate on CF. MB reaches the
 # top plate on metal4 from the end of its PMOS bus, CF climbs on metal3 from its NMOS bus.
 # The MA bus runs as far as the MB bus, so the two mirror nodes carry the same wiring.
-set cap_x 140.0
+set cap_x 130.0
 set cap_y 143.0
 set cap_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 53 l 53 wmax 53 lmax 53]
 box values [format %.3fum $cap_x] [format %.3fum $cap_y] [format %.3fum $cap_x] [format %.3fum $cap_y]

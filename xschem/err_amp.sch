@@ -21,7 +21,7 @@ C {ipin.sym} 40 490 0 0 {name=p14 lab=EQ_B}
 T {FOLDED ERROR AMPLIFIER} 300 -160 0 0 0.3 0.3 {}
 T {OUT rises with INP. LOADA and LOADB are the fold nodes, where the trim DAC takes its currents. MA is the PMOS mirror diode, MB the first-stage output.
 OUT is a PMOS common source from VDD and Cc returns to MB, so above the loop bandwidth OUT follows VDD. VG and CMPMODE are not used inside.} 300 -120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 100 0 0 {name=MINM W=37.5 L=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 100 0 0 {name=MINM W=12.5 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -29,8 +29,8 @@ C {lab_pin.sym} 320 70 0 1 {name=l1 lab=LOADA}
 C {lab_pin.sym} 280 100 0 0 {name=l2 lab=INM}
 C {lab_pin.sym} 320 130 0 1 {name=l3 lab=CS}
 C {lab_pin.sym} 320 100 0 1 {name=l4 lab=CS}
-T {225 um2 at W/L 6.25: a third of the 25 um2 offset, same gm and trim step; well on CS} 340 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 100 0 0 {name=MINP W=37.5 L=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {25 um2: offset sigma near 3.3 mV; well on CS} 340 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 100 0 0 {name=MINP W=12.5 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -38,7 +38,7 @@ C {lab_pin.sym} 880 70 0 1 {name=l5 lab=LOADB}
 C {lab_pin.sym} 840 100 0 0 {name=l6 lab=INP}
 C {lab_pin.sym} 880 130 0 1 {name=l7 lab=CS}
 C {lab_pin.sym} 880 100 0 1 {name=l8 lab=CS}
-T {225 um2 at W/L 6.25: a third of the 25 um2 offset, same gm and trim step; well on CS} 900 140 0 0 0.2 0.2 {}
+T {25 um2: offset sigma near 3.3 mV; well on CS} 900 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 100 0 0 {name=MT[2:0] W=50 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -58,7 +58,7 @@ C {lab_pin.sym} 2000 130 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 2000 100 0 1 {name=l16 lab=VDD}
 T {cuts the lvt leakage of the VPT units at EN low; 1 mV at 6.5 uA, because every mV here is 3% of their current} 2020 140 0 0 0.2 0.2 {}
 T {FOLDING SINKS AND THEIR BIAS} 300 290 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 360 0 0 {name=MSA[2:0] W=20 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 300 360 0 0 {name=MSA[2:0] W=16 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -66,13 +66,13 @@ C {lab_pin.sym} 320 330 0 1 {name=l17 lab=LOADA}
 C {lab_pin.sym} 280 360 0 0 {name=l18 lab=NB}
 C {lab_pin.sym} 320 390 0 1 {name=l19 lab=SA}
 C {lab_pin.sym} 320 360 0 1 {name=l20 lab=VSS}
-T {weak inversion: gm R = I R / n VT holds over temperature. 80 um2 a unit for the offset they add} 340 400 0 0 0.2 0.2 {}
+T {weak inversion: gm R = I R / n VT holds over temperature} 340 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 860 360 0 0 {name=RSA[7:0] L=47.1 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 860 330 0 0 {name=l21 lab=SA,NSA[6:0]}
 C {lab_pin.sym} 860 390 0 0 {name=l22 lab=NSA[6:0],VSS}
 C {lab_pin.sym} 840 360 0 0 {name=l23 lab=VSS}
 T {8 units, 44 kohm: 0.12 V at tt} 900 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1420 360 0 0 {name=MSB[2:0] W=20 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1420 360 0 0 {name=MSB[2:0] W=16 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -100,7 +100,7 @@ C {lab_pin.sym} 860 590 0 0 {name=l35 lab=VCN,NX[2:0]}
 C {lab_pin.sym} 860 650 0 0 {name=l36 lab=NX[2:0],NB}
 C {lab_pin.sym} 840 620 0 0 {name=l37 lab=VSS}
 T {lifts the cascode gates; with lvt cascodes LOADA sits near 0.25 V} 900 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1420 620 0 0 {name=MBN[2:0] W=20 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1420 620 0 0 {name=MBN[2:0] W=16 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -160,7 +160,7 @@ C {lab_pin.sym} 840 1140 0 0 {name=l62 lab=VCN}
 C {lab_pin.sym} 880 1170 0 1 {name=l63 lab=LOADB}
 C {lab_pin.sym} 880 1140 0 1 {name=l64 lab=VSS}
 T {lvt: a VGS below the sink bias} 900 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 1140 0 0 {name=MMA[1:0] W=50 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 1140 0 0 {name=MMA[1:0] W=25 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -168,8 +168,8 @@ C {lab_pin.sym} 1440 1110 0 1 {name=l65 lab=MA}
 C {lab_pin.sym} 1400 1140 0 0 {name=l66 lab=MA}
 C {lab_pin.sym} 1440 1170 0 1 {name=l67 lab=PA}
 C {lab_pin.sym} 1440 1140 0 1 {name=l68 lab=VDD}
-T {diode side, weak inversion like the sinks. 100 um2 a unit: at L=1 the mirror set as much of the offset as the pair} 1460 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 1140 0 0 {name=MMB[1:0] W=50 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {diode side, weak inversion like the sinks} 1460 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 1140 0 0 {name=MMB[1:0] W=25 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -189,7 +189,7 @@ C {lab_pin.sym} 860 1430 0 0 {name=l77 lab=NMB[11:0],PB}
 C {lab_pin.sym} 840 1400 0 0 {name=l78 lab=VSS}
 T {as RMA} 900 1440 0 0 0.2 0.2 {}
 T {SECOND STAGE} 300 1590 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1660 0 0 {name=M6 W=50 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1660 0 0 {name=M6 W=25 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

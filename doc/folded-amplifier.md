@@ -8,29 +8,27 @@ The folding sinks and the mirror are degenerated with res_high_po, using the cor
 
 | device | size | at tt | reason |
 |---|---|---|---|
-| MINM, MINP | pfet_01v8_lvt 37.5/6 | 1.4 uA each | well on CS; 225 um2 for the offset that the trim must hold |
+| MINM, MINP | pfet_01v8_lvt 12.5/2 | 1.4 uA each | unchanged pair, well on CS |
 | MT[2:0] | pfet_01v8_lvt 50/2 | 2.8 uA | tail, three PTAT units on VPT |
-| MSA[2:0], MSB[2:0] | nfet_01v8 20/4 | 2.8 uA a side | folding sinks, weak inversion |
+| MSA[2:0], MSB[2:0] | nfet_01v8 16/2 | 2.8 uA a side | folding sinks, weak inversion |
 | RSA, RSB | 8 units, 44 kohm | 0.12 V | sink degeneration |
-| MBP[2:0], MBN[2:0], RBN | 50/2, 20/4, 8 units | 2.8 uA | NB: a copy of one sink side |
+| MBP[2:0], MBN[2:0], RBN | 50/2, 16/2, 8 units | 2.8 uA | NB: a copy of one sink side |
 | RX | 4 units, 22 kohm | 61 mV | lifts the cascode gates VCN above NB |
 | MCA, MCB | nfet_01v8_lvt 8/1 | 1.4 uA | cascodes; lvt puts LOADA one VGS below VCN |
-| MMA[1:0], MMB[1:0] | pfet_01v8_lvt 50/2 | 1.4 uA a side | mirror, weak inversion |
+| MMA[1:0], MMB[1:0] | pfet_01v8_lvt 25/1 | 1.4 uA a side | mirror, weak inversion |
 | RMA, RMB | 13 units, 72 kohm | 0.10 V | mirror degeneration |
-| M6 | pfet_01v8_lvt 50/2 | 5.6 uA | second stage from VDD, one mirror unit |
+| M6 | pfet_01v8_lvt 25/1 | 5.6 uA | second stage from VDD, one mirror unit |
 | M7[2:0], MB7, MBP7 | nfet_01v8 16/8, 8/8, pfet_01v8_lvt 50/2 | 5.6 uA | second-stage sink, six times a diode of its own |
 | CC, MZ | 53 x 53 um MIM, nfet_01v8 1/6 | 5.6 pF | Miller capacitor on MB, nulling switch |
 | MEQ, MEQD | pfet_01v8_lvt 1/0.5, 0.5/0.5 | | equaliser across MA and MB, half-size dummy on MB |
 | MCNB, MCVN, MCN7 | nfet_01v8 10/10 | | hold NB, VCN and M7's diode |
 | MEN | pfet_01v8 40/0.5 | 6.5 uA, 1 mV | opens the VPT units' sources at EN low |
 
-The pair and the mirror with M6 were enlarged at their first W/L (12.5/2 and 25/1), so gm1 and the trim step are unchanged. M6's gate now adds about 220 fF more to MB, the node that decides in compare mode. The folding sinks and the NB diode went from 16/2 to 20/4, as tall as the NMOS row allows, and stay in weak inversion. Their offsets set the tempco of the worst mismatch sample (failure note "Tempco over mismatch: sample 21 at ff, 85 C").
-
 Every NMOS bias is made inside the block from VPT: three PTAT units feed the diode MBN through RX, and one more feeds M7's diode. The folded branches and their bias add 5.6 uA at tt against the amplifier of the first cut (2.8 uA in the folds, 2.8 uA in the NB branch, 0.9 uA for M7's diode, and 0.9 uA less in the second stage), so the chip draws 53.1 uA at tt.
 
 The pair's drains sit at the fold nodes, 0.21 V at ss, -40 C, 0.25 V at tt and 0.28 V at ff, 85 C, set by VCN whatever the inputs do. With both inputs at ground before the core runs, the tail sits one VSG up and the pair keeps 0.51 V of drain voltage at ss, -40 C and 0.29 V at tt, but only 0.12 V at ff, 85 C, where the lvt pair's VSG is smallest. The start-up still works there: 2.4 us in the startup bench, and READY at every temperature of the calibration runs below. The resistors drop 0.09 to 0.14 V and the mirror's 0.08 to 0.12 V from ss, -40 C to ff, 85 C, and the sinks keep 0.11 to 0.14 V across them above their resistors, against a saturation voltage of 0.04 to 0.07 V.
 
-M6 is one mirror unit without degeneration. Its VSG at 5.6 uA matches the mirror's VSG plus the mirror's drop, because in weak inversion both the drop and the slope follow n VT. With OUT at VG, MB sat 8 to 10 mV above MA at the three corners, so eq leaves the first stage almost at its trip point.
+M6 is one mirror unit without degeneration. Its VSG at 5.6 uA matches the mirror's VSG plus the mirror's drop, because in weak inversion both the drop and the slope follow n VT. With OUT at VG, MB sits 8 to 10 mV above MA at the three corners, so eq leaves the first stage almost at its trip point.
 
 In comparator mode MZ opens and MEQ shorts MA to MB. MEQ is a PMOS switch on EQ_B, because MA and MB sit 0.5 to 0.8 V below VDD, where an NMOS switch on EQ would barely conduct at ss, -40 C. The dummy MEQD is on MB, the node that decides.
 
@@ -64,7 +62,7 @@ At ss, -40 C (run runs/e_tempco_mm_ss_cold) 29 of the 30 samples give 63.8 to 12
 
 ## Layout
 
-The block is drawn by one Magic script from the kit's generators, with the shared contacts file of the other blocks, and measures 51,450 um2 (42,100 um2 with the first sizes of the pair, sinks and mirror). Every device is a generated cell in one of two rows whose guard rings share a line: NMOS cells leave by the bottom onto metal2 buses and have their gates on top, PMOS cells the other way round, and the gate buses of both rows share the channel between them. One n-well covers the whole PMOS row. Nets that reach more than one region climb metal3 risers in a column left of the rows, and the nets of the resistor strings run along their tracks to the same column.
+The block is drawn by one Magic script from the kit's generators, with the shared contacts file of the other blocks, and measures 42,100 um2. Every device is a generated cell in one of two rows whose guard rings share a line: NMOS cells leave by the bottom onto metal2 buses and have their gates on top, PMOS cells the other way round, and the gate buses of both rows share the channel between them. One n-well covers the whole PMOS row. Nets that reach more than one region climb metal3 risers in a column left of the rows, and the nets of the resistor strings run along their tracks to the same column.
 
 - The input pair is one four-finger cell in its own well on CS, fingers 1 and 4 MINM and 2 and 3 MINP (strips LOADA CS LOADB CS LOADA), with INP strapped over the middle gates and INM bridging the outer ones on metal2.
 - The folding sinks stand in the order A B B A A B, with the three units of the NB diode beside them and the two cascodes next to the pair.
@@ -76,14 +74,12 @@ LOADA carries one more strip in the pair than LOADB, so LOADB has a dummy line o
 
 | net | total | to VSS |
 |---|---|---|
-| LOADA | 40.5 fF | 8.4 fF |
-| LOADB | 37.6 fF | 7.5 fF |
-| MA | 127.0 fF | 24.0 fF |
-| MB | 113.4 fF | 24.8 fF |
-| INP | 11.4 fF | 1.0 fF |
-| INM | 13.0 fF | 2.3 fF |
+| LOADA | 27.6 fF | 6.4 fF |
+| LOADB | 27.2 fF | 6.0 fF |
+| MA | 104.4 fF | 21.7 fF |
+| MB | 98.1 fF | 22.9 fF |
 
-With the first sizes LOADA and LOADB had 27.6 and 27.2 fF, MA 104.4 fF and MB 98.1 fF. The dummy line and the longer LOADB bus were sized for the smaller pair, so LOADB now has 2.9 fF less than LOADA, which the fold nodes' low impedance makes harmless. MB's total leaves out the 242 fF that the extraction finds between the capacitor's plates, which stands in parallel with the 5.6 pF capacitor itself. The first cut's layout had 12.1 fF from LOADA to VSS against 35.6 fF from LOADB, because LOADB carried the top plate.
+MB's total leaves out the 242 fF that the extraction finds between the capacitor's plates, which stands in parallel with the 5.6 pF capacitor itself. The first cut's layout had 12.1 fF from LOADA to VSS against 35.6 fF from LOADB, because LOADB carried the top plate.
 
 ## Results
 
