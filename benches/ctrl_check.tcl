@@ -14,14 +14,7 @@ proc ctrl_read {path} {
 # The state of a clock cycle is the last sample before the rising edge that ends it; the last
 # sample of the run is the state after the last edge.
 proc ctrl_decode {names rows vdd} {
-    set columns {}
-    foreach name $::ctrl_columns {
-        set index [lsearch -exact $names $name]
-        if {$index < 0} {
-            error "no column $name"
-        }
-        lappend columns $index
-    }
+    set columns [column_indices $names $::ctrl_columns]
     if {[llength $rows] < 2} {
         error "[llength $rows] samples"
     }

@@ -8,14 +8,7 @@ source [file join [file dirname [info script]] wrdata.tcl]
 # where OUT is already on its final side at the release. A trial that ends on the wrong side
 # counts its whole length and is marked undecided.
 proc decide_trials {names rows} {
-    set columns {}
-    foreach name {time v(equal) v(stim) v(aout) v(vg)} {
-        set index [lsearch -exact $names $name]
-        if {$index < 0} {
-            error "no column $name"
-        }
-        lappend columns $index
-    }
+    set columns [column_indices $names {time v(equal) v(stim) v(aout) v(vg)}]
     if {[llength $rows] < 2} {
         error "[llength $rows] samples"
     }

@@ -74,6 +74,19 @@ proc column {table name} {
     return [lmap row $rows {lindex $row $index}]
 }
 
+# Indices of the named columns of a table's header, raising an error for one that is missing.
+proc column_indices {names wanted} {
+    set columns {}
+    foreach name $wanted {
+        set index [lsearch -exact $names $name]
+        if {$index < 0} {
+            error "no column $name"
+        }
+        lappend columns $index
+    }
+    return $columns
+}
+
 # Figures printed as "name = value", one a line.
 proc figures_in {text} {
     set figures {}
