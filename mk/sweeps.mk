@@ -6,7 +6,7 @@ CROSSINGS := ss_cold_hv,ss_hot_lv,ff_hot_lv,ff_cold_lv,ss_cold_rlow,ff_hot_rhigh
 
 crossings: all
 	@mkdir -p build/sweeps
-	signoff sim signoff/crossings/crossings.toml release stab dac cal_offset pd_current line whole supply_step \
+	signoff sim signoff/crossings/crossings.toml release stab dac decide cal_offset pd_current line whole supply_step \
 	  --corner $(CROSSINGS) --samples 0 --out build/sweeps/crossings | tee build/sweeps/crossings.log
 
 tempco-mismatch: all
