@@ -204,28 +204,38 @@ set xlabel 'frequency (Hz)'
 set ylabel 'sensitivity (%/V)'
 plot [join $lines ", "]"
 
-# SUPPLY STEP AND RIPPLE
-# From 2 us before the up step to the end of the run, SRC1 against its level before the step.
+# SUPPLY STEP, RIPPLE AND DIP
+# The bench's events are counted back from the end of the run: the up step 74 us before it, the
+# dip 19 us before it. Each picture shows SRC1 from 2 us before its first event.
 set data [read_table [file join $spec supply_step tt step.dat]]
 set times [column $data time]
 set end [lindex $times end]
-set start [expr {$end - 57e-6}]
-set rows {}
-foreach t $times vdd [column $data v(vdd)] current [column $data i(vsrc1)] {
-    if {$t >= $start} {
-        lappend rows [list [expr {1e6 * ($t - $start)}] $vdd [expr {1e6 * $current}]]
+proc window {first last} {
+    global times data
+    set rows {}
+    foreach t $times vdd [column $data v(vdd)] current [column $data i(vsrc1)] {
+        if {$t >= $first && $t <= $last} {
+            lappend rows [list [expr {1e6 * ($t - $first)}] $vdd [expr {1e6 * $current}]]
+        }
     }
+    return $rows
 }
-set step_path [table supply_step $rows]
-plot supply_step "extracted core, amplifier and DAC, supply_step bench" "set title 'tt: 100 mV supply steps in 10 ns, then 20 mV ripple at 100 kHz and 1 MHz'
+foreach {name first last title xlabel} [list \
+    supply_step [expr {$end - 76e-6}] [expr {$end - 19e-6}] \
+        "tt: 100 mV supply steps in 10 ns, then 20 mV ripple at 100 kHz and 1 MHz" "time from 2 us before the up step (us)" \
+    supply_dip [expr {$end - 21e-6}] $end \
+        "tt: VDD dipped to 1.2 V for 5 us with 1 us edges" "time from 2 us before the dip (us)"] {
+    set path [table $name [window $first $last]]
+    plot $name "extracted core, amplifier and DAC, supply_step bench" "set title '$title'
 set multiplot layout 2,1
 set xlabel ''
 set ylabel 'VDD (V)'
-plot '$step_path' using 1:2 with lines title 'VDD'
+plot '$path' using 1:2 with lines title 'VDD'
 unset title
-set xlabel 'time from 2 us before the up step (us)'
+set xlabel '$xlabel'
 set ylabel 'SRC1 (uA)'
-plot '$step_path' using 1:3 with lines title 'SRC1'
+plot '$path' using 1:3 with lines title 'SRC1'
 unset multiplot"
+}
 
 puts "plots written to $here"
