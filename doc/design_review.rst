@@ -222,3 +222,57 @@ says otherwise.
      - high
      - A bank of the units' own geometry (45 of W=2 L=20, MR at W=1, commit 5b479aa) gave -0.009 mV a code on the drift bench (was -0.109), but its gate node charged so slowly after VG came up that 17 of 30 samples at ss, -40 C calibrated to the wrong code (up to 8.85 mV). An lvt follower now drives the gate line from the bank's drain node, with 4 pF on that node (commit 975a064): NG settles within 10.7 us of VG at ss, -40 C (the old DAC 10.0 us), every sample over 30 at each corner calibrates to 0.45 mV or less, and the tempco over mismatch at tt is 51.9 to 113.7 ppm/C (extracted, the sign-off run). Details in doc/failures.
      - project rows tempco_mismatch, offset_residual; trim_dac rows dac_gate_settle and dac_gate_swing; ``make drift``
+
+Review of calibration at four clocks per bit
+--------------------------------------------
+
+The design with the folded amplifier (core, amplifier and DAC extracted) was run outside CI on
+held-out decks at the three corners, and a reviewer worked the plan's section on four-clock
+calibration, centring, supply dips and run cost by hand. Findings 28 to 33 are that review's.
+Figures come from ``make test`` of commit 09441ac on a clean clone (core, amplifier and DAC
+extracted) unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 28
+     - After READY, VDD dips to 1.2 V for 5 us with 1 us edges: the outputs come back within 1% about 2 us after VDD returns, but overshoot to 337% of their level at tt and 171% to 174% at ss, -40 C and ff, 85 C, because VG runs to ground while the core cannot deliver and lags VDD on its return
+     - high
+     - Not fixed. Four clamps on VG in the start-up block (a hvt device on VG against a copy of the PTAT current, the excess mirrored into VG, parked while HOLD is high) reached 40%, 43% and 27% at best, but the clamp held the outputs about 15% high after the start-up, the first search started with VG 14 mV low, and the forced-offset search ended two codes from its best. The clamp was taken out, and the overshoot row stands in signoff/pending (240%, 73.6% and 71.7% at tt, ss_cold and ff_hot). The recovery and the held code are met. A clamp armed by READY, with a reference that stores the VSG of normal operation, is the next candidate (doc/failures, "Outputs overshoot after a supply dip").
+     - project rows supply_dip_overshoot_pct (open), supply_dip_recover_us and supply_dip_code_held, in the supply-step runs
+   * - 29
+     - Miller switch moved to the MB side: at ss, -40 C, 1.62 V it has about 1.4 Mohm on, which puts a pole near the loop's crossing
+     - high
+     - The switch stays on the OUT side, and the tail is not boosted in compare mode. A compare-mode bench (benches/decide.sp) gives the decision time directly: 0.2 mV from the trip point decides in 1.93, 2.27 and 1.34 us at tt, ss_cold and ff_hot. Smaller inputs take longer, so inputs below about 0.1 mV are taken as the side that eq leaves OUT on (doc/failures, "A small trial input left undecided with three clocks of free run").
+     - project rows cmp_decide_us, phase_margin, phase_margin_schematic
+   * - 30
+     - READY made to follow CORE_OK after calibration: CORE_OK's release hysteresis holds it high down to 36% to 50% of nominal, so READY would not fall in a dip and would rise into an overshoot
+     - high
+     - READY keeps its meaning, calibration done, and is cleared only by EN low. The dip is measured by rows instead.
+     - supply_dip_overshoot_pct, supply_dip_recover_us, supply_dip_code_held
+   * - 31
+     - The planned RANGE gate keyed on READY following CORE_OK would switch the bank's units during a dip
+     - high
+     - Follows from 30: READY is cleared only by EN low. The range itself is not built yet and stands in signoff/pending.
+     - the range rows, when the mode is built
+   * - 32
+     - function_centre_pct of 0.5% against a trim whose zero-offset null lies at code 31.5: one code is 1.35% of output, so the nominal part sits at -0.57% or +0.78%
+     - medium
+     - The half-step unit sinks from OUTA in normal mode and is off in compare mode (a local inverter gates its switch, so trim_dac keeps its ports), so a part with no offset nulls on code 31 and every trial still sits half a step low. The bank's sources and sink reference are 1% wider than M2, which removes the core's own -1%. The nominal part is 0.021% from 10 uA at tt, and the DAC keeps its span (23.8 mV at ss_cold) and step (0.80 mV at ff_hot). trim_dac's layout follows and its configuration passes.
+     - project rows function_centre_pct, dac_span, dac_step, code_error_steps; trim_dac configuration
+   * - 33
+     - make test of 1500 s against the planned modes and drawing, which add about 23% to every chip transient
+     - medium
+     - The tempco bench holds the code found at 27 C and solves each temperature as an operating point of the same netlist from its neighbour's nodes, in place of 14 power-ups; its figures agree with the power-up steps within 0.0005 ppm/C on the same points (doc/run_cost.md). Every calibration transient ends 9 us sooner with four-clock trials. make test took 2632 s on a clean clone on a machine that runs the same decks about 2.06 times as slowly as the one of the earlier record (about 1,280 s there by that ratio, an estimate), so the 1350 s aimed at is not shown met and stands in signoff/pending. The tempco bench took 92 s a run against 126 s on the faster machine.
+     - make test time and CPU seconds a bench in the README
+   * - C3
+     - Tempco over mismatch: sample 21 is the worst of 30 at every corner, 117.5 ppm/C at ff, 85 C, where the next worst are 87 to 95 ppm/C (make tempco-mismatch of 7fb21a5)
+     - medium
+     - ``make tempco-groups`` reruns the sample with one device group's mismatch at a time: the amplifier alone gives 92.5 ppm/C against 63.6 for the nominal part, its input pair and PMOS mirror most, because their offset needs a trim of 6 to 7 codes whose weight follows the tail's resistor. A larger pair, sinks and mirror brought the same draw to 92.6 to 96.1 ppm/C at the three corners but slowed the compare-mode decision to 3.4 us at ss, -40 C, so they were taken out. The margin stands in signoff/pending (doc/failures, "Tempco over mismatch: sample 21 at ff, 85 C").
+     - project row tempco_mismatch (tt, in CI); ``make tempco-mismatch`` at three corners, recorded in the README
