@@ -274,5 +274,5 @@ extracted) unless a row says otherwise.
    * - C3
      - Tempco over mismatch: sample 21 is the worst of 30 at every corner, 117.5 ppm/C at ff, 85 C, where the next worst are 87 to 95 ppm/C (make tempco-mismatch of 7fb21a5)
      - medium
-     - ``make tempco-groups`` reruns the sample with one device group's mismatch at a time: the amplifier alone gives 92.5 ppm/C against 63.6 for the nominal part, its input pair and PMOS mirror most, because their offset needs a trim of 6 to 7 codes whose weight follows the tail's resistor. A larger pair, sinks and mirror brought the same draw to 92.6 to 96.1 ppm/C at the three corners but slowed the compare-mode decision to 3.4 us at ss, -40 C, so they were taken out. The margin stands in signoff/pending (doc/failures, "Tempco over mismatch: sample 21 at ff, 85 C").
+     - ``make tempco-groups`` reruns the sample with one device group's mismatch at a time: the amplifier alone gives 92.5 ppm/C against 63.6 for the nominal part, its input pair and PMOS mirror most, because their offset needs a trim of 6 to 7 codes whose weight follows the tail's resistor. A larger pair, sinks and mirror brought the same draw to 92.6 to 96.1 ppm/C at the three corners but slowed the compare-mode decision to 3.4 us at ss, -40 C, so they were taken out. On the circuit of 09441ac sample 21 is still the worst, at 102.0, 97.8 and 107.2 ppm/C at tt, ss_cold and ff_hot (``make tempco-mismatch``), and the margin stands in signoff/pending (doc/failures, "Tempco over mismatch: sample 21 at ff, 85 C").
      - project row tempco_mismatch (tt, in CI); ``make tempco-mismatch`` at three corners, recorded in the README

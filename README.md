@@ -107,15 +107,15 @@ With the code found at 27 C held, the output's peak over temperature lies at 23.
 
 A forced offset of +10.5 mV at ss_cold ends one code from the closed loop's best code (code_error_steps 1). With the DAC centred, that null now lies almost on a code, so the miss leaves most of a step (0.93 mV) where the off-centre DAC had left half a step. A run with every block from its schematic (`signoff sim signoff/watrim.toml --schematic`) was last made at commit 32fd316 and was not repeated.
 
-**Tempco over mismatch at three corners.** `make tempco-mismatch` ran the tempco bench over the 30 mismatch samples at tt, ss_cold and ff_hot on commit 7fb21a5, extracted as in the sign-off run (`signoff sim signoff/watrim.toml tempco --corner tt,ss_cold,ff_hot --samples 30 -j 4`, 51 minutes beside another run). Against 120 ppm/C:
+**Tempco over mismatch at three corners.** `make tempco-mismatch` ran the tempco bench over the 30 mismatch samples at tt, ss_cold and ff_hot on the circuit of commit 09441ac, extracted as in the sign-off run (`signoff sim signoff/watrim.toml tempco --corner tt,ss_cold,ff_hot --samples 30 -j 4`, 34 minutes beside the crossings). Against 120 ppm/C (the row) and the 100 ppm/C wanted for margin:
 
-| corner | least | greatest | over 120 ppm/C | same sample, largest difference at 27 C | points run again over 100 us |
+| corner | least | greatest | next worst | over 100 ppm/C | same sample, largest difference at 27 C |
 |---|---|---|---|---|---|
-| tt | 51.9 ppm/C | 113.7 ppm/C, sample 21 | none | 0.00014% | none |
-| ss_cold | 49.3 ppm/C | 111.6 ppm/C, sample 21 | none | 0.00015% | none |
-| ff_hot | 49.5 ppm/C | 117.5 ppm/C, sample 21 | none | 0.00013% | none |
+| tt | 48.9 ppm/C | 102.0 ppm/C, sample 21 | 81.2 ppm/C, sample 20 | sample 21 | 0.00019% |
+| ss_cold | 51.3 ppm/C | 97.8 ppm/C, sample 21 | 86.5 ppm/C, sample 20 | none | 0.00014% |
+| ff_hot | 48.5 ppm/C | 107.2 ppm/C, sample 21 | 91.6 ppm/C, sample 10 | sample 21 | 0.00009% |
 
-Every sample is within the limit at every corner. Sample 21 is the worst at all three, and the next worst is 87 to 95 ppm/C, so the margin rests on that one sample (2.5 ppm/C at ff_hot). The sign-off run judges tempco_mismatch at tt only. Before the DAC's bank took the units' geometry and the PTAT bias was repaired, the same command found 128.3 ppm/C at ss_cold (sample 10, commit 32fd316, first amplifier), and the folded amplifier alone 120.8 ppm/C (sample 9, `signoff sim`); the causes and attempts are in doc/failures ("Tempco over mismatch: one sample of 30 over the limit at ss, -40 C" and "Trim DAC mirror between different channel lengths").
+Every sample is within 120 ppm/C at every corner, and sample 21 is the worst at all three, as it was on commit 7fb21a5 (113.7, 111.6 and 117.5 ppm/C). `make tempco-groups` reran it at ff_hot on the circuit of e661965 with one device group's mismatch at a time. The amplifier alone gave 92.5 ppm/C against 63.6 ppm/C for the nominal part, its input pair and PMOS mirror most, because their offset needs a trim of 6 to 7 codes and the trim's weight follows the tail's resistor over temperature. Next came the DAC (71.2), the core's PNPs (70.4) and the bank (68.6). A larger pair, folding sinks and mirror brought the same draw to 92.6 to 96.1 ppm/C at the three corners but slowed the compare-mode decision to 3.4 us at ss_cold, so they were taken out again, and the margin at 100 ppm/C stands in signoff/pending (doc/failures, "Tempco over mismatch: sample 21 at ff, 85 C"). The sign-off run judges tempco_mismatch at tt only.
 
 ## Supply rejection
 
