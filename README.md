@@ -101,6 +101,8 @@ The project's own rows, in the same run:
 | cmp_decide_us | at most 2.5 | 2.2652 us | ss_cold |
 | ctrl_bench_trial_clocks | exactly 4 | 4 | tt |
 
+Outside the sign-off run, `make crossings` on the same circuit found cmp_decide_us missed at two crossings (3.31 us at ff, 85 C, 1.98 V with high resistors, and 2.88 us at ss, -40 C, 1.98 V), and `make tempco-mismatch` found sample 21 over the 100 ppm/C wanted for margin at tt and ff_hot. Both stand in signoff/pending (doc/crossings.md and the tempco paragraph below).
+
 The four faults are caught in the same run: miller_cap_small by phase_margin_schematic, q2_seven_units by model_iout_tt, window_low_unclamped by ctrl_bench_failures and, in the bg_core configuration, q2_emitter_open by LVS. The stability bench prints a margin only where the loop gain at 100 Hz is at least 40 dB.
 
 With the code found at 27 C held, the output's peak over temperature lies at 23.1 C at tt, 21.2 C at ss_cold and 25.3 C at ff_hot (peak_temp_c of the tempco bench, same run), and the box tempco is 58.2, 54.2 and 62.9 ppm/C. The core was not redrawn, so R2 against R1 was left as it is.
