@@ -46,8 +46,8 @@ vheld held 0 0
 btrip trip ainb v = v(servo_on)*0.03*tanh(3000*(v(vg) - v(aout))) + v(held)
 vstep inp trip pwl(0 0 1.5u 0 1.51u {-vpre} 3.5u {-vpre} 3.51u {vtrial} 10.5u {vtrial} 10.51u {vpre}
 + 12.5u {vpre} 12.51u {-vtrial})
-vstim stim 0 pwl(0 0 1.5u 0 1.51u {-vpre} 3.5u {-vpre} 3.51u {vtrial} 10.5u {vtrial} 10.51u {vpre}
-+ 12.5u {vpre} 12.51u {-vtrial})
+* The applied input, for the decision table
+bstim stim 0 v = v(inp) - v(trip)
 veq eq_source 0 pwl(0 0 3.5u 0 3.502u {vdd} 4.5u {vdd} 4.502u 0 12.5u 0 12.502u {vdd} 13.5u {vdd} 13.502u 0)
 xeqbuf eq_source 0 0 vdd vdd equal sky130_fd_sc_hd__buf_2
 xeqinv eq_source 0 0 vdd vdd equal_b sky130_fd_sc_hd__inv_2
