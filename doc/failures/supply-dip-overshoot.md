@@ -11,7 +11,7 @@ What was left has three parts:
 
 A lower trip also slows the recovery, because the amplifier then unwinds its Miller capacitor with a small input. With the trip at +3.5% at ss_cold the recovery took 10.05 us.
 
-The clamp was taken out again, because it also holds the loop after the start-up and moves the forced-offset calibration by two codes (note "VG clamp holds the loop after the start-up"). The row stays open at 237%, 71% and 74%.
+The clamp was taken out again, because it also holds the loop after the start-up and moves the forced-offset calibration by two codes (note "VG clamp holds the loop after the start-up"). The row stays open: with the centred DAC and the four-clock controller it reads 240%, 73.6% and 71.7% (`make test` of 09441ac on a clean clone, extracted).
 
 ## Attempts against the 30% row
 
