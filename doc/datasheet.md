@@ -31,7 +31,7 @@ watrim is a 10 uA bias generator for the receive chain of a SKY130 radio. A curr
 
 ## Calibration
 
-At enable the start-up circuit kicks the core and lets go between 50% and 90% of its nominal current. Once its release has been seen for four clocks, the controller opens the loop and holds VG on its own gate capacitance, ties the amplifier's inputs together and takes the Miller capacitor out, so that the amplifier compares. Each trial takes four clocks: one with the first stage equalised and the new bit set, then three of free run, and the comparator is sampled on the edge that ends the fourth. A half-step DAC unit is on in normal mode and off in compare mode, so every trial sits half a step low and the search ends on the code nearest the loop's null, while a part with no offset nulls on code 31 itself. A trial input of 0.2 mV is decided within 2.27 us (cmp_decide_us, ss_cold), and inputs below about 0.1 mV are taken as the side that the equalising clock leaves the output on, which can leave a residual of up to half a step plus that width.
+At enable the start-up circuit kicks the core and lets go between 50% and 90% of its nominal current. Once its release has been seen for four clocks, the controller opens the loop and holds VG on its own gate capacitance, ties the amplifier's inputs together and takes the Miller capacitor out, so that the amplifier compares. Each trial takes four clocks: one with the first stage equalised and the new bit set, then three of free run, and the comparator is sampled on the edge that ends the fourth. A half-step DAC unit is on in normal mode and off in compare mode, so every trial sits half a step low and the search ends on the code nearest the loop's null, while a part with no offset nulls on code 31 itself. A trial input of 0.2 mV is decided within 2.27 us (cmp_decide_us at ss_cold, decide bench, extracted, `make test` of commit 09441ac). Inputs below about 0.1 to 0.15 mV are taken as the side that the equalising clock leaves the output on (the same bench swept over smaller inputs with `signoff sim` on commit 355cdd0), which can leave a residual of up to half a step plus that width.
 
 The first search decides bits 5 to 1 with VG held at the untrimmed current. The offset moves that current by about 1.5% a millivolt, and with it the DAC's step, so the first result lies up to 12 codes above the nearest code at the ends of the trim range (controller bench against the model, `make test` of commit 257c67a). The loop is closed on that code for three clocks, so that VG follows the corrected current, and a second search of 4 bits covers the sixteen codes from 12 below the first result to 3 above. The loop is then closed for good and READY rises. The two searches take nine trials of four clocks each, and the whole sequence about 51 clocks from the release.
 
